@@ -1,0 +1,32 @@
+# odisweep-dac: logic build, unit tests, benches and sign-off
+
+SHELL := bash
+CONFIG := signoff/odisweep.toml
+
+include rtl/rtl.mk
+
+.PHONY: all test unit signoff sweep ring-corners clean
+
+all: rtl
+
+# What CI runs
+test: rtl unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# Whole circuit at tt, with its step frequencies
+sweep: rtl
+	signoff sim $(CONFIG) sweep --corner tt --out build/sweep
+	@grep -h "^step at\|^f_\|^slope\|^power\|^startup" build/sweep/spec/sweep/tt/command.log
+
+# Ring bench at all five corners, recorded in doc/ring_corners.md
+ring-corners:
+	signoff sim $(CONFIG) ring --out build/ring
+	tclsh tcl/ring_table.tcl build/ring/spec/ring > doc/ring_corners.md
+
+clean:
+	rm -rf build

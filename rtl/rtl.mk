@@ -1,0 +1,15 @@
+# Logic builds, from the repository root
+
+RTL_BUILD ?= build/rtl
+IVERILOG  ?= iverilog
+
+RTL_DDS_SOURCES = rtl/subcarrier_dds.sv rtl/subcarrier_dds_cosim.sv
+
+.PHONY: rtl
+rtl: $(RTL_BUILD)/dds.vvp
+
+# d_cosim image for ngspice. Keep the name short and lower case, because
+# ngspice lowers the case of sim_args.
+$(RTL_BUILD)/dds.vvp: $(RTL_DDS_SOURCES) rtl/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s subcarrier_dds_cosim -o $@ $(RTL_DDS_SOURCES)

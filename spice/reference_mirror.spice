@@ -1,0 +1,58 @@
+* reference_mirror: IREF input, VBP for the static DAC, trimmed VBN and VCN for the dynamic DAC
+.subckt reference_mirror VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VBN VCN
+
+* input diode and 1:8 copy
+* The input diode has no cascode of its own, so IREF sits at one VGS (about 0.5 V) and the
+* pin settles on the reference current alone, before VDD is up. The copy is cascoded from a resistor branch that
+* puts its VDS close to the input VGS.
+XMIN IREF IREF VSS VSS sg13_lv_nmos w=2u l=1u                 $ input unit, 20 uA near 0.5 V
+XMCOPY XCOPY IREF VSS VSS sg13_lv_nmos w=16u l=1u ng=8        $ eight input units, 160 uA
+XMCOPYC VBP VCASN XCOPY VSS sg13_lv_nmos w=32u l=0.5u ng=8    $ cascode, 20 uA a finger like the input
+XRCAS VDD VCASN VSS rhigh w=0.5u l=24u                        $ about 70 kohm, 5 uA into the bias diode
+XMCASD VCASN VCASN VSS VSS sg13_lv_nmos w=0.4u l=8u           $ long narrow diode puts VCASN near 0.9 V
+
+* VBP diode
+XMVBP VBP VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=40        $ exactly 40 static DAC units (4u/0.5u), 4 uA each
+
+* dynamic reference, base of 26 legs plus binary trim
+XMBASE VBN VBP VDD VDD sg13_lv_pmos w=27.3u l=0.5u ng=26      $ 26 legs of 1.05u/0.5u, one array unit current each
+XTRIM0 VDD VSS VBP TRIM0 VBN reference_trim_leg w=1.05u ng=1  $ 1 leg
+XTRIM1 VDD VSS VBP TRIM1 VBN reference_trim_leg w=2.1u ng=2   $ 2 legs
+XTRIM2 VDD VSS VBP TRIM2 VBN reference_trim_leg w=4.2u ng=4   $ 4 legs
+XTRIM3 VDD VSS VBP TRIM3 VBN reference_trim_leg w=8.4u ng=8   $ 8 legs
+XTRIM4 VDD VSS VBP TRIM4 VBN reference_trim_leg w=16.8u ng=16 $ 16 legs
+
+* dynamic cascode bias
+* Fed from VBP rather than a resistor, so VCN does not follow the supply.
+XMCNP VCN VBP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8          $ eight static units, 32 uA so VCN charges the cascode gates quickly
+XMCND VCN VCN VSS VSS sg13_lv_nmos w=1.6u l=1u               $ puts the array unit VDS near 0.29 V at tt
+
+* cascoded diode, 42 array units
+XMDIODE YDIODE VBN VSS VSS sg13_lv_nmos w=33.6u l=8u ng=42    $ 42 array sources (0.8u/8u), same density as the array at T = 16
+XMDIODEC VBN VCN YDIODE VSS sg13_lv_nmos w=84u l=1u ng=42     $ 42 array cascodes (2u/1u)
+
+* start-up kick on VBN
+* The legs alone would take about 60 ns to charge the array gates. A PMOS kick charges VBN
+* until five array units out-pull two legs, which is 40% of their final current at T = 16
+* and 64% at T = 0, and stays off in steady state.
+XMDET KICK VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=5            $ five array sources
+XMDETLOAD KICK VBP VDD VDD sg13_lv_pmos w=2.1u l=0.5u ng=2    $ two legs
+XMKICKP KICKB KICK VDD VDD sg13_lv_pmos w=0.5u l=0.13u        $ inverter, minimum
+XMKICKN KICKB KICK VSS VSS sg13_lv_nmos w=0.36u l=0.13u       $ inverter, minimum
+XMKICK VBN KICKB VDD VDD sg13_lv_pmos w=2u l=0.5u             $ a few hundred uA into the array gates
+
+* wire loads
+XCVBP VBP VSS cparasitic c=50f
+XCVBN VBN VSS cparasitic c=10f
+XCVCN VCN VSS cparasitic c=10f
+.ends reference_mirror
+
+* one trim bit, PMOS legs whose gates sit at VBP when on and at VDD when off
+.subckt reference_trim_leg VDD VSS VBP EN OUT w=1.05u ng=1
+XMLEG OUT GATE VDD VDD sg13_lv_pmos w={w} l=0.5u ng={ng}     $ legs of 1.05u/0.5u
+XMPT VBP ENB GATE VDD sg13_lv_pmos w=1u l=0.13u               $ gate switch, no DC current
+XMNT VBP EN GATE VSS sg13_lv_nmos w=0.5u l=0.13u              $ gate switch, no DC current
+XMOFF GATE EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u             $ parks the gate at VDD when off
+XMPI ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u               $ local inverter, minimum
+XMNI ENB EN VSS VSS sg13_lv_nmos w=0.36u l=0.13u              $ local inverter, minimum
+.ends reference_trim_leg

@@ -1,0 +1,249 @@
+# Whole-circuit runs for the command benches: decks, ngspice, and the figures of one run
+
+package require Tcl 8.6
+
+namespace eval circuit {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable runs 0
+
+    # Calibration steps: settling, then a window that stops 0.2 ns short of the next
+    # change, which bit skew can bring forward.
+    variable step 12e-9
+    variable delay 8e-9
+    variable length 3.8e-9
+}
+source [file join $circuit::here meter.tcl]
+
+proc circuit::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "circuit: SIGNOFF_$name is not set, so this bench must run under signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc circuit::bits {value count} {
+    set result {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+proc circuit::read_file {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc circuit::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The top level with a 0 V ammeter on the static DAC output and one on the dynamic DAC output
+proc circuit::sensed_top {} {
+    variable root
+    set text [read_file [file join $root spice odisweep.spice]]
+    set edits {
+        { TOP static_dac}  { TOP_STATIC static_dac}
+        { DYN dynamic_dac} { DYN_DAC dynamic_dac}
+    }
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "circuit: spice/odisweep.spice has no \"[string trim $from]\" to sense"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set sensors "VSENSE_STATIC TOP_STATIC TOP 0\nVSENSE_DYNAMIC DYN DYN_DAC 0\n.ends odisweep"
+    return [string map [list ".ends odisweep" $sensors] $text]
+}
+
+# Deck around BODY with the corner's models, the cells under test and the parents
+proc circuit::deck {name title body} {
+    variable root
+    set folder [setting DIR]
+    write_file [file join $folder odisweep_sensed.spice] [sensed_top]
+    set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set text "* $title\n"
+    append text ".include \"[setting HEADER]\"\n"
+    append text ".include \"[setting NETLIST]\"\n"
+    append text ".include \"[file join $root spice dynamic_dac.spice]\"\n"
+    append text ".include \"[file join $folder odisweep_sensed.spice]\"\n"
+    append text ".include \"$stdcells\"\n"
+    append text ".option method=gear reltol=1e-4\n"
+    append text $body
+    append text "\n.end\n"
+    set path [file join $folder $name.sp]
+    write_file $path $text
+    return $path
+}
+
+# Runs a deck in the bench folder, which is also where d_cosim finds its model.
+# Any ngspice error fails the bench.
+proc circuit::run {name} {
+    variable runs
+    set folder [setting DIR]
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "circuit: ngspice failed on $name ($message); see $log"
+    }
+    incr runs
+    set text [read_file $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|unable to open} $line]} {
+            error "circuit: $name: [string trim $line]; see $log"
+        }
+    }
+    return $text
+}
+
+# PWL text of a logic level stepping at the given times, 50 ps edges, in units of vdd
+proc circuit::pwl {levels} {
+    set points "0 [lindex $levels 1]"
+    set level [lindex $levels 1]
+    foreach {time next} [lrange $levels 2 end] {
+        if {$next != $level} {
+            append points " [format %.6g $time] $level [format %.6g [expr {$time + 50e-12}]] $next"
+            set level $next
+        }
+    }
+    return [regsub -all {(\S+) ([01])(?= |$)} $points {\1 {\2*vdd}}]
+}
+
+# Bench sources: supply, reference current, static and trim codes, and the test pin.
+# SCHEDULE lists time, code and test enable, each held from its time on.
+proc circuit::sources {static trim schedule {testVolts 0.6} {ramp 0}} {
+    set text "* supply\n"
+    if {$ramp} {
+        append text "Vdd vdd 0 PWL(0 0 10n {vdd})\n"
+    } else {
+        append text "Vdd vdd 0 {vdd}\n"
+    }
+
+    append text "\n* 20 uA reference with its source impedance\n"
+    append text "Iref vdd iref 20u\nRiref iref 0 1meg\nCiref iref 0 1p\n"
+
+    append text "\n* static and trim codes through 1 kohm\n"
+    foreach {prefix value count} [list static $static 6 trim $trim 5] {
+        set index 0
+        foreach bit [bits $value $count] {
+            append text "V${prefix}$index ${prefix}${index}_drive 0 [expr {$bit ? "{vdd}" : 0}]\n"
+            append text "R${prefix}$index ${prefix}${index}_drive ${prefix}$index 1k\n"
+            incr index
+        }
+    }
+
+    append text "\n* test pin held through 50 ohm, with its ammeter\n"
+    append text "Vtest test_drive 0 $testVolts\nRtest test_drive test_sense 50\nVitest test_sense test 0\n"
+
+    append text "\n* code staircase and test enable, 50 ps edges through 1 kohm\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set levels [concat {*}[lmap {time code enable} $schedule {list $time [expr {($code >> $bit) & 1}]}]]
+        append text "Vcode$bit code${bit}_drive 0 PWL([pwl $levels])\n"
+        append text "Rcode$bit code${bit}_drive code$bit 1k\n"
+    }
+    set levels [concat {*}[lmap {time code enable} $schedule {list $time $enable}]]
+    append text "Vtesten test_en_drive 0 PWL([pwl $levels])\n"
+    append text "Rtesten test_en_drive test_en 1k\n"
+
+    append text "\n* circuit and its 50 fF load\n"
+    append text "Xdut vdd 0 iref trim0 trim1 trim2 trim3 trim4 static0 static1 static2 static3 static4 static5\n"
+    append text "+ code0 code1 code2 code3 code4 code5 test_en test out odisweep\n"
+    append text "Cout out 0 50f\n"
+    return $text
+}
+
+# Probes written beside OUT for the meter
+proc circuit::probes {} {
+    set names {v(out)}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend names v(xdut.codeb$bit)
+    }
+    lappend names v(xdut.top) v(xdut.dyn) i(v.xdut.vsense_static) i(v.xdut.vsense_dynamic) i(vitest) i(vdd)
+    return $names
+}
+
+proc circuit::code_bits {} {
+    lmap bit {0 1 2 3 4 5} {string cat "v(xdut.codeb" $bit ")"}
+}
+
+# Ring-run plans: a list of steps, each {code test_enable step delay length counted},
+# where counted says whether the window's frequency is measured
+proc circuit::plan {codes {testEnable 0} {step {}} {delay {}} {length {}} {counted 1}} {
+    foreach setting {step delay length} {
+        if {[set $setting] eq ""} {
+            set $setting [set circuit::$setting]
+        }
+    }
+    lmap code $codes {list $code $testEnable $step $delay $length $counted}
+}
+
+# One transient of the whole circuit at a static and trim code, stepping through PLAN.
+# Returns a dict for each step with its window and averages.
+proc circuit::ring_run {name static trim plan} {
+    set vdd [setting VDD]
+    set schedule {}
+    set time 0.0
+    foreach step $plan {
+        lassign $step code enable duration
+        lappend schedule $time $code $enable
+        set time [expr {$time + $duration}]
+    }
+    set stop [expr {$time + 0.5e-9}]
+    set data [file join [setting DIR] $name.dat]
+
+    set body [sources $static $trim $schedule]
+    append body "\n* kick one ring node, the symmetric ring can sit at its trip point\n"
+    append body ".ic v(xdut.xring.n1)=0.3\n"
+    append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append body "save [join [probes] { }]\n"
+    append body "tran 1p [format %.6g $stop] 0 4p\n"
+    append body "wrdata $data [join [probes] { }]\n"
+    append body ".endc\n"
+    deck $name "$name: static $static, trim $trim, codes [lmap step $plan {lindex $step 0}]" $body
+    run $name
+
+    set wave [meter::load $data]
+    set threshold [expr {$vdd / 2.0}]
+    set result {}
+    foreach step $plan {time code enable} $schedule {
+        lassign $step code enable duration delay length counted
+        if {$time == 0} {
+            # The first step holds from the start, so its window is placed by the clock.
+            set window [list 0 $code $delay [expr {$delay + $length}]]
+        } else {
+            set found [meter::windows $wave [code_bits] $threshold \
+                    [expr {$time - $duration / 2}] [expr {$time + $duration / 2}] $delay $length]
+            if {[llength $found] != 1} {
+                error "circuit: $name shows [llength $found] code changes near [format %.1f [expr {$time * 1e9}]] ns, where code $code was set"
+            }
+            set window [lindex $found 0]
+        }
+        lassign $window change measured from to
+        if {$measured != $code} {
+            error "circuit: $name reads code $measured where $code was set"
+        }
+        set frequency {}
+        if {$counted} {
+            set frequency [meter::frequency $wave v(out) $threshold $from $to]
+        }
+        lappend result [dict create code $code test_enable $enable from $from to $to \
+                frequency $frequency \
+                v_top [meter::average $wave v(xdut.top) $from $to] \
+                v_dyn [meter::average $wave v(xdut.dyn) $from $to] \
+                i_static [meter::average $wave i(v.xdut.vsense_static) $from $to] \
+                i_dynamic [meter::average $wave i(v.xdut.vsense_dynamic) $from $to] \
+                i_test [meter::average $wave i(vitest) $from $to] \
+                i_supply [meter::average $wave i(vdd) $from $to]]
+    }
+    return $result
+}

@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix.
+All runs are on the schematic.
+
+## Ring and static DAC
+
+**Output chain stalled at low and high V_TOP.** The first ring bench counted edges on OUT
+and found too few at V_TOP = 0.8 V, because the AC-coupled second isolation stage took about
+4 ns to centre its bias through a 55 kohm feedback resistor. The resistor was cut to about
+21 kohm (rhigh 0.5u/7u). At V_TOP = VDD the ring runs near 7.6 GHz at tt and the buffer chain
+no longer follows, so the ring bench now counts edges on a ring node. That point is outside
+the operating range, where V_TOP stays at least 0.12 V under VDD.
+
+**Slow settling of the top node.** After a start or a code step, V_TOP crept with a time
+constant of about 2 ns, where the decoupling alone gives under 1 ns. Runs with the static DAC
+replaced by an ideal source settled in 5 ns, which placed the tail in the static DAC: a step of
+TOP couples through the gate-drain capacitance of the static units onto their gates, and the
+bit gates recovered only through one minimum gate switch each. The switch to VBP is now one
+device a unit, which halved the remaining error 8 ns after a step. About 0.15 mV is still left
+8 ns after a start, because VBP itself recovers through the reference mirror. The benches
+therefore allow 8 ns of settling in calibration runs and 10 ns in the sweep.
+
+## Dynamic DAC and reference
+
+**VCN settled at 174 ns.** Wide cascodes loaded a 7 uA resistor branch with several pF. The
+cascodes were cut to 2u/1u and VCN is now fed with 32 uA from eight static units.
+
+**VBP settled 37.5 ns after the supply.** The cascoded IREF input had to charge the pin's
+1 pF to 0.5 V at 20 uA. The input diode is now plain and the copy cascoded.
+
+**VBN settled at 87 ns.** About 6 pF of unit gates were charged by the 48 uA of trim legs
+alone. A start-up kick (a detector of five array units against two legs, an inverter and a
+PMOS) now charges VBN and is off in steady state. VBN settles 20 ns after the supply at tt and
+28.6 ns at ss_cold.
+
+**Compliance read 0.43 V, then 0.41 V at ff_hot.** The unit source sits just past its knee
+only when VCN tracks the cascode, and the VCN diode does not track it with temperature. VCN
+was set for a unit VDS of about 0.29 V, which gives 0.34 V at tt and 0.29 V at ss_cold, and
+ff_hot still reads 0.407 V against the 0.35 V budget. This is open. In the circuit the DAC
+output sits near V_TOP, above 0.8 V at every corner, so no row depends on it yet.
+
+**Mux drop of 48 mV.** The PMOS of each transmission gate was widened from 8u to 16u, and the
+drop at full scale is now 25 mV.
+
+## Logic and benches
+
+**Timestep too small with d_cosim.** The DDS deck stopped at times where a source corner met a
+d_cosim event. A maximum step of 50 ps or less fixed it, and the whole-circuit decks use 4 ps.
+
+**Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
+when the currents were given as integers, which read a missing code as DNL 1.0 instead of
+0.97. The unit tests caught it and the LSB is now computed in floating point.
