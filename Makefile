@@ -15,8 +15,9 @@ test: rtl unit signoff
 unit:
 	tclsh tests/all.tcl
 
+# More jobs than cores, so the long sweep runs do not wait for the short ones
 signoff: rtl
-	signoff run $(CONFIG)
+	signoff run -j $$(( $$(nproc) * 4 )) $(CONFIG)
 
 # Whole circuit at tt, with its step frequencies
 sweep: rtl

@@ -39,9 +39,10 @@ proc trim::calibrate {} {
     variable static_runs
     variable trim_runs
 
-    set high [search::secant trim::static_frequency $f_high 0 63 {} 4]
+    # Starts near the codes found at the five corners, to save ring runs
+    set high [search::secant trim::static_frequency $f_high 0 63 {24 40} 4]
     set static [dict get $high code]
-    set spread [search::secant [list trim::span_of $static] $span 0 31 {} 4]
+    set spread [search::secant [list trim::span_of $static] $span 0 31 {12 22} 4]
     set trim [dict get $spread code]
 
     set top $static_runs($static)

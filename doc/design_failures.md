@@ -12,6 +12,23 @@ and found too few at V_TOP = 0.8 V, because the AC-coupled second isolation stag
 no longer follows, so the ring bench now counts edges on a ring node. That point is outside
 the operating range, where V_TOP stays at least 0.12 V under VDD.
 
+**Output chain lost swing and duty cycle at ss.** With the first buffer chain OUT never
+crossed VDD/2 at ss_cold near 3.9 GHz, so the static search found no edges. A stronger chain
+restored the swing but left the duty cycle near 45% and the swing under 90% at ss_cold near
+4.6 GHz, because every stage there passes a near-sine of about 0.7 V and any DC offset between
+stages clips one side. The output stage is now AC coupled and self-biased at its own trip point
+as well, which holds the duty cycle at 49.8 to 50.7% and the swing above 93% of VDD at every
+corner (forced-TOP runs from 3.7 to 4.6 GHz). The chain now draws about 0.85 mW at tt, over its
+0.7 mW share of the power budget. A self-bias resistor fed from OUT instead was tried and
+oscillated on its own at a third of the ring frequency.
+
+**f_H is out of reach at ss.** At ss_cold and ss_hot the static search ends at code 63 with
+3.93 and 4.15 GHz. The ring needs V_TOP near 1.03 V for 4.25 GHz there (doc/ring_corners.md),
+and the static units at 4u/0.5u lose current as the headroom falls toward 0.1 V. Wider units
+gain only about 4% at that headroom in a DC run of the static array alone, so the fix must
+also make the ring faster at a given V_TOP. This is the first risk of the plan and is left
+open for the corner work, with the figures in signoff/pending.
+
 **Slow settling of the top node.** After a start or a code step, V_TOP crept with a time
 constant of about 2 ns, where the decoupling alone gives under 1 ns. Runs with the static DAC
 replaced by an ideal source settled in 5 ns, which placed the tail in the static DAC: a step of
