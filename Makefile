@@ -5,7 +5,7 @@ CONFIG := signoff/odisweep.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep ring-corners clean
+.PHONY: all test unit signoff sweep ring-corners plot clean
 
 all: rtl
 
@@ -23,6 +23,10 @@ signoff: rtl
 sweep: rtl
 	signoff sim $(CONFIG) sweep --corner tt --out build/sweep
 	@grep -h "^step at\|^f_\|^slope\|^power\|^startup" build/sweep/spec/sweep/tt/command.log
+
+# Plot of the last make sweep, needs gnuplot
+plot:
+	tclsh tcl/plot_sweep.tcl build/sweep/spec/sweep/tt/sweep.dat doc/sweep_tt.png
 
 # Ring bench at all five corners, recorded in doc/ring_corners.md
 ring-corners:

@@ -47,8 +47,10 @@ At ss_cold and ss_hot the ring cannot reach f_H: the static search ends at code 
 f = 3.93 GHz (ss_cold) and 4.15 GHz (ss_hot), because the static DAC runs out of headroom near
 V_TOP = 1.01 V while the ring needs about 1.03 V at those corners for 4.25 GHz. This is the
 speed risk that the plan names first, and doc/ring_corners.md records the ring alone at all
-five corners. The trim bench prints I_TOP, V_TOP and both codes at every corner; the spread of
-I_TOP at f_H between ff_hot (440 uA) and tt (494 uA) is 1.12, well inside the 1.6 budget.
+five corners. The trim bench prints I_TOP, V_TOP and both codes at every corner. Where f_H is
+reached, I_TOP at f_H runs from 440 uA (ff_hot) to 494 uA (tt). The ring alone needs about
+530 uA for 4.25 GHz at ss_cold, which would make the corner spread about 1.2, inside the 1.6
+budget, so the shortfall at ss is headroom and ring speed rather than DAC range.
 
 signoff/pending lists every row that is not met yet with its best figure, and every part of
 the specification that is not built yet.
