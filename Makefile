@@ -15,9 +15,10 @@ test: rtl unit signoff
 unit:
 	tclsh tests/all.tcl
 
-# More jobs than cores, so the long sweep runs do not wait for the short ones
+# One job for each bench run (35), so the sweep runs start at once; the other benches run
+# under nice and yield to them
 signoff: rtl
-	signoff run -j $$(( $$(nproc) * 4 )) $(CONFIG)
+	signoff run -j 40 $(CONFIG)
 
 # Whole circuit at tt, with its step frequencies
 sweep: rtl

@@ -23,8 +23,11 @@ circuit does its job at the typical corner. Nothing is drawn yet.
 
 ## Results
 
-Figures from the schematic (with estimated wire loads), printed by `make test` (the
-`signoff run` benches) in the run recorded below. Limits are the specification's.
+Figures from the schematic with estimated wire loads, printed by the sign-off benches in the
+`bash .ci/run` run of commit 06fdc1b on a clean clone (its `make test`, the whole
+`signoff run`). Later commits change only the bench schedule and documents, and the run of
+52e31ad printed the same figures. Limits are the
+specification's.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -50,7 +53,8 @@ speed risk that the plan names first, and doc/ring_corners.md records the ring a
 five corners. The trim bench prints I_TOP, V_TOP and both codes at every corner. Where f_H is
 reached, I_TOP at f_H runs from 440 uA (ff_hot) to 494 uA (tt). The ring alone needs about
 530 uA for 4.25 GHz at ss_cold, which would make the corner spread about 1.2, inside the 1.6
-budget, so the shortfall at ss is headroom and ring speed rather than DAC range.
+budget. What falls short at ss is the static current at low headroom (484 uA at code 63 and
+V_TOP = 1.01 V at ss_cold) together with the ring's speed at a given V_TOP.
 
 signoff/pending lists every row that is not met yet with its best figure, and every part of
 the specification that is not built yet.
@@ -73,6 +77,14 @@ Two commands do all the set-up on a fresh machine that has the project's tools:
 | `make test` | builds the logic, runs the Tcl unit tests and the whole `signoff run`, which is what CI runs |
 
 `make ring-corners` runs the ring bench at the five corners and rewrites doc/ring_corners.md.
+`make plot` draws doc/sweep_tt.png from the last `make sweep` (it needs gnuplot, which CI does
+not use).
+
+![Sweep at tt](doc/sweep_tt.png)
+
+The plot is made by tcl/plot_sweep.tcl from the tt sweep bench's data of the run above (the
+OUT frequency averaged over eight periods, and the buffered code).
+
 While designing, one bench at one corner is `signoff sim signoff/odisweep.toml BENCH --corner tt`
 (benches: ring, trim, nine_codes, sweep, dnl, and the block benches dac_block and dds_block).
 
@@ -85,7 +97,7 @@ While designing, one bench at one corner is `signoff sim signoff/odisweep.toml B
 | bench/ | the sign-off benches (Tcl commands around generated ngspice decks, and bench/ring.sp) and the block benches in bench/blocks/ |
 | tcl/ | the edge-counting frequency meter, the secant search, the trim routine, deck generation and linearity figures |
 | tests/ | tcltest unit tests, run by tests/all.tcl, with their inputs in tests/cases/ |
-| doc/ | design review table, design failures, ring bench at five corners |
+| doc/ | design review table, design failures, ring bench at five corners, sweep plot |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
 ## How the benches work
@@ -109,11 +121,22 @@ through the test mux with the test pin held at the interpolated V_TOP.
 
 ## CPU time
 
-Every ngspice run uses one thread. The whole circuit costs about 3.7 s of CPU for each
-simulated nanosecond, because the ring's edges hold the time step near 4 ps. RUNTIME_FIGURES
-The plan budgets 180 CPU-minutes, so this is open in signoff/pending. The Makefile gives
-`signoff run` four jobs a core so that the long sweep runs start at once instead of waiting
-for the short ones.
+Every ngspice run uses one thread. The whole circuit costs 3.7 s (tt) to 6 s (ff_cold) of
+CPU for each simulated nanosecond, because the ring's edges hold the time step near 4 ps.
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| `bash .ci/run` of commit 06fdc1b, 8 cores, 32 jobs at once | 53.8 min | 307 CPU-minutes (18,427 s user) |
+| `bash .ci/run` of commit 52e31ad, the same with the other benches under nice | 59.3 min | 324 CPU-minutes (19,456 s user) |
+| longest single run: sweep deck at ff_cold (325 ns), in the full `make test` run of commit b23508e with one job a core | 32.5 min | about 32.5 min |
+| whole sweep bench at ff_cold, with its trim routine, same run | 37.9 min | about 38 min |
+
+The plan budgets 180 CPU-minutes for CI, so this is open in signoff/pending. Most of it is the
+trim routine, which each of three benches runs at each corner, and the 325 ns whole-circuit
+sweep. The sweep runs are the longest, so the other benches run under nice and yield to them.
+In the run of 52e31ad three of the five sweep runs waited 8 minutes for a free job, because
+signoff starts the benches in the order of the rows and 32 jobs were fewer than the 35 bench
+runs. The Makefile now allows 40 jobs, so every sweep run starts at once.
 
 ## Notes for users
 

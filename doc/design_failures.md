@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while the first cut was designed, with its cause and the fix.
-All runs are on the schematic.
+The figures come from scratch runs on the schematic made while designing, which are not kept
+and not part of CI, unless a bench is named.
 
 ## Ring and static DAC
 
