@@ -2,6 +2,7 @@
 
 SHELL := bash
 CONFIG := signoff/odisweep.toml
+ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
@@ -17,8 +18,12 @@ unit:
 
 # One job for each bench run (35), so the sweep runs start at once; the other benches run
 # under nice and yield to them
+# Every configuration in signoff/ runs, and either one failing fails the target
 signoff: rtl
-	signoff run -j 40 $(CONFIG)
+	status=0; \
+	signoff run -j 40 $(CONFIG) || status=1; \
+	signoff run $(ARRAY_CONFIG) || status=1; \
+	exit $$status
 
 # Whole circuit at tt, with its step frequencies
 sweep: rtl
