@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep ring-corners plot clean
+.PHONY: all test unit signoff sweep ring-corners time-step plot clean
 
 all: rtl
 
@@ -38,6 +38,16 @@ plot:
 ring-corners:
 	signoff sim $(CONFIG) ring --out build/ring
 	tclsh tcl/ring_table.tcl build/ring/spec/ring > doc/ring_corners.md
+
+# Time-step and settling study at the corners, recorded in doc/time_step.md (outside CI)
+TIME_STEP := build/time_step
+time-step: rtl
+	signoff sim -j 2 bench/time_step.toml time_step --corner tt,ss_cold,ff_hot --out $(TIME_STEP)/ring
+	signoff sim -j 1 bench/time_step.toml whole_step --corner tt --out $(TIME_STEP)/whole
+	signoff sim -j 2 bench/time_step.toml dds_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(TIME_STEP)/dds
+	signoff sim -j 2 bench/time_step.toml settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(TIME_STEP)/settle
+	tclsh tcl/time_step_table.tcl $(TIME_STEP) > doc/time_step.md.new
+	mv doc/time_step.md.new doc/time_step.md
 
 clean:
 	rm -rf build

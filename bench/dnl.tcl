@@ -6,7 +6,7 @@ set static 32
 set trim 16
 
 # V_TOP at codes 0 and 63 from the running ring
-set ends [circuit::ring_run dnl_ring $static $trim [circuit::plan {0 63} 0 6e-9 4e-9 1.8e-9 0]]
+set ends [circuit::ring_run dnl_ring $static $trim [circuit::plan {0 63} 0 4e-9 1.8e-9 0]]
 set low [dict get [lindex $ends 0] v_top]
 set high [dict get [lindex $ends 1] v_top]
 
@@ -50,7 +50,9 @@ append body ".include \"[file join [circuit::setting DIR] odisweep_dac.spice]\"\
 set probes [concat [circuit::code_bits] i(vitest)]
 append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave [join $probes { }]\n"
 append body "tran 5p [format %.6g $stop] 0 100p\nwrdata $data [join $probes { }]\n.endc\n"
-circuit::deck dnl_dac "dnl_dac: 64 codes on the test pin" $body
+
+# This deck holds no ring and its figures are currents, so it keeps gear at a 100 ps step.
+circuit::deck dnl_dac "dnl_dac: 64 codes on the test pin" $body gear
 circuit::run dnl_dac
 
 set wave [meter::load $data]

@@ -7,12 +7,13 @@ trim::report $calibration
 set static [dict get $calibration static]
 set trim [dict get $calibration trim]
 
-# In circuit from code 0, then the same codes on the test pin held at 0.6 V. The
-# in-circuit steps settle as long as the calibration runs, the test-pin steps 2.5 ns,
+# In circuit from code 0, then the same codes on the test pin held at 0.6 V. Code 0
+# only carries the start, and the in-circuit steps settle and prove it as the calibration
+# runs do. The test-pin steps give currents only, so they take one window after 2.5 ns,
 # which the DAC alone needs.
 set codes {7 14 21 28 35 42 49 56 63}
-set plan [concat [circuit::plan 0 0] [circuit::plan $codes 0] \
-        [circuit::plan $codes 1 4e-9 2.5e-9 1.3e-9 0]]
+set plan [concat [circuit::plan 0 0 {} {} 0] [circuit::plan $codes 0] \
+        [circuit::plan $codes 1 2.5e-9 1.3e-9 0]]
 set steps [circuit::ring_run nine_codes $static $trim $plan]
 set inCircuit [lrange $steps 1 9]
 set onPin [lrange $steps 10 end]

@@ -11,7 +11,8 @@ Cload out 0 50f
 * kick one ring node, the symmetric ring can sit at its trip point
 .ic v(xdut.n1)=0
 
-.option method=gear reltol=1e-4
+* time step of every deck that holds the ring (doc/time_step.md)
+.option method=trap reltol=1e-4
 .control
 op
 let supply = v(vdd)
@@ -21,7 +22,7 @@ set index = 0
 foreach value $points
   alterparam vtop = $value
   reset
-  tran 1p 12n
+  tran 1p 12n 0 3p
   meas tran t_first when v(xdut.n1)=$value/2 rise=6
   meas tran t_last when v(xdut.n1)=$value/2 rise=16
   let f_ghz = 10 / (t_last - t_first) / 1e9

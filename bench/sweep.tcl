@@ -17,6 +17,17 @@ if {![file isfile $image]} {
 file delete [file join $folder dds.vvp]
 file link -symbolic [file join $folder dds.vvp] $image
 
+# Schedule. Reset is released mid-period. The first clock edge after it loads the phase
+# and the next registers the first code, 16. The triangle takes seven more steps and the
+# spare step back to code 0 is the last one measured. The run stops once its window ends.
+set clock 25e-9
+set release 37.5e-9
+set delay 10e-9
+set length 14.8e-9
+set first [expr {(floor($release / $clock) + 2) * $clock}]
+set last [expr {$first + 7 * $clock}]
+set stop [expr {$last + $clock + 0.5e-9}]
+
 # supply ramp, static and trim codes, test pin, circuit and load
 set body [circuit::sources $static $trim {0 0 0} 0.6 1]
 
@@ -28,7 +39,7 @@ Vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 Rclk clk_src clk 50
 
 * reset released mid-period, so it never races a clock edge
-Vrst rst_src 0 pwl(0 0 62.475n 0 62.525n {vdd})
+Vrst rst_src 0 pwl(0 0 @RELEASE_LOW 0 @RELEASE_HIGH {vdd})
 Rrst rst_src rst_n 50
 
 * sub-carrier DDS, M = 8192
@@ -45,19 +56,22 @@ Rcode3 code3_drive code3 1k
 Rcode4 code4_drive code4 1k
 Rcode5 code5_drive code5 1k
 }
+set body [string map [list @RELEASE_LOW [format %.6g [expr {$release - 25e-12}]] \
+        @RELEASE_HIGH [format %.6g [expr {$release + 25e-12}]]] $body]
 
 set data [file join $folder sweep.dat]
 set probes [circuit::probes]
 append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave [join $probes { }]\n"
-append body "tran 1p 325n 0 4p\nwrdata $data [join $probes { }]\n.endc\n"
+append body "[circuit::transient $stop]\nwrdata $data [join $probes { }]\n.endc\n"
 circuit::deck sweep "sweep: static $static, trim $trim, M = 8192" $body
 circuit::run sweep
 
 set wave [meter::load $data]
 set threshold [expr {$vdd / 2.0}]
 
-# the triangle's code changes, from about 100 ns to about 275 ns, then one spare step
-set steps [meter::steps $wave v(out) $threshold [circuit::code_bits] $threshold 95e-9 280e-9 10e-9 14.8e-9]
+# the triangle's code changes and the spare step
+set steps [meter::steps $wave v(out) $threshold [circuit::code_bits] $threshold \
+        [expr {$first - 5e-9}] [expr {$last + 5e-9}] $delay $length]
 set codes [lmap step $steps {lindex $step 1}]
 if {$codes ne {16 32 48 63 47 31 15 0}} {
     error "sweep: the logic gave codes $codes"
@@ -80,3 +94,7 @@ puts [format "f_bottom_ghz = %.5f" [expr {[dict get $figures f_bottom] / 1e9}]]
 puts [format "slope_step_min_mhz = %.3f" [expr {[dict get $figures slope_step_min] / 1e6}]]
 puts [format "power_mw = %.4f" [expr {$power * 1e3}]]
 puts [format "startup_ns = %.3f" [expr {($settled - 9e-9) * 1e9}]]
+
+# The spare step returns to code 0 after the whole run, so it shows how far the trim's
+# f_H was from the settled circuit.
+puts [format "f_top_vs_trim_mhz = %.3f" [expr {[meter::return_error $steps $fHigh] / 1e6}]]

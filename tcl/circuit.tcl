@@ -7,11 +7,20 @@ namespace eval circuit {
     variable root [file dirname $here]
     variable runs 0
 
-    # Calibration steps: settling, then a window that stops 0.2 ns short of the next
-    # change, which bit skew can bring forward.
-    variable step 12e-9
-    variable delay 8e-9
+    # Time step of every deck that holds the ring (doc/time_step.md)
+    variable method trap
+    variable max_step 3e-12
+    variable options "reltol=1e-4"
+
+    # Calibration and nine-code steps: settling after the start or a code change, then two
+    # windows back to back that must agree within the tolerance. Each step ends 0.2 ns
+    # after its last window, because bit skew can bring the next change forward. The
+    # settle is 2 ns over the longest that make time-step found (doc/time_step.md), and
+    # must be measured again whenever the bias or the top node changes.
+    variable settle 16e-9
     variable length 3.8e-9
+    variable tolerance 1e6
+    variable guard 0.2e-9
 }
 source [file join $circuit::here meter.tcl]
 
@@ -64,8 +73,14 @@ proc circuit::sensed_top {} {
 }
 
 # Deck around BODY with the corner's models, the cells under test and the parents
-proc circuit::deck {name title body} {
+proc circuit::deck {name title body {method {}} {options {}}} {
     variable root
+    if {$method eq ""} {
+        set method $circuit::method
+    }
+    if {$options eq ""} {
+        set options $circuit::options
+    }
     set folder [setting DIR]
     write_file [file join $folder odisweep_sensed.spice] [sensed_top]
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -75,7 +90,7 @@ proc circuit::deck {name title body} {
     append text ".include \"[file join $root spice dynamic_dac.spice]\"\n"
     append text ".include \"[file join $folder odisweep_sensed.spice]\"\n"
     append text ".include \"$stdcells\"\n"
-    append text ".option method=gear reltol=1e-4\n"
+    append text ".option method=$method $options\n"
     append text $body
     append text "\n.end\n"
     set path [file join $folder $name.sp]
@@ -176,27 +191,42 @@ proc circuit::code_bits {} {
     lmap bit {0 1 2 3 4 5} {string cat "v(xdut.codeb" $bit ")"}
 }
 
-# Ring-run plans: a list of steps, each {code test_enable step delay length counted},
-# where counted says whether the window's frequency is measured
-proc circuit::plan {codes {testEnable 0} {step {}} {delay {}} {length {}} {counted 1}} {
-    foreach setting {step delay length} {
+# Transient line at the common time step
+proc circuit::transient {stop} {
+    variable max_step
+    return "tran 1p [format %.6g $stop] 0 [format %.6g $max_step]"
+}
+
+# Ring-run plans: a list of steps, each {code test_enable settle length counted}. A
+# counted step measures its frequency in two windows of LENGTH after SETTLE, one that
+# is not counted takes its averages over one window.
+proc circuit::plan {codes {testEnable 0} {settle {}} {length {}} {counted 1}} {
+    foreach setting {settle length} {
         if {[set $setting] eq ""} {
             set $setting [set circuit::$setting]
         }
     }
-    lmap code $codes {list $code $testEnable $step $delay $length $counted}
+    lmap code $codes {list $code $testEnable $settle $length $counted}
+}
+
+proc circuit::duration {step} {
+    variable guard
+    lassign $step code enable settle length counted
+    return [expr {$settle + ($counted ? 2 : 1) * $length + $guard}]
 }
 
 # One transient of the whole circuit at a static and trim code, stepping through PLAN.
-# Returns a dict for each step with its window and averages.
+# Returns a dict for each step with its window and averages. A counted step's figures
+# come from its later window, after the earlier one has shown the run settled.
 proc circuit::ring_run {name static trim plan} {
+    variable tolerance
     set vdd [setting VDD]
     set schedule {}
     set time 0.0
     foreach step $plan {
-        lassign $step code enable duration
+        lassign $step code enable
         lappend schedule $time $code $enable
-        set time [expr {$time + $duration}]
+        set time [expr {$time + [duration $step]}]
     }
     set stop [expr {$time + 0.5e-9}]
     set data [file join [setting DIR] $name.dat]
@@ -206,7 +236,7 @@ proc circuit::ring_run {name static trim plan} {
     append body ".ic v(xdut.xring.n1)=0.3\n"
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "save [join [probes] { }]\n"
-    append body "tran 1p [format %.6g $stop] 0 4p\n"
+    append body "[transient $stop]\n"
     append body "wrdata $data [join [probes] { }]\n"
     append body ".endc\n"
     deck $name "$name: static $static, trim $trim, codes [lmap step $plan {lindex $step 0}]" $body
@@ -216,13 +246,15 @@ proc circuit::ring_run {name static trim plan} {
     set threshold [expr {$vdd / 2.0}]
     set result {}
     foreach step $plan {time code enable} $schedule {
-        lassign $step code enable duration delay length counted
+        lassign $step code enable settle length counted
+        set span [expr {($counted ? 2 : 1) * $length}]
         if {$time == 0} {
             # The first step holds from the start, so its window is placed by the clock.
-            set window [list 0 $code $delay [expr {$delay + $length}]]
+            set window [list 0 $code $settle [expr {$settle + $span}]]
         } else {
+            set duration [duration $step]
             set found [meter::windows $wave [code_bits] $threshold \
-                    [expr {$time - $duration / 2}] [expr {$time + $duration / 2}] $delay $length]
+                    [expr {$time - $duration / 2}] [expr {$time + $duration / 2}] $settle $span]
             if {[llength $found] != 1} {
                 error "circuit: $name shows [llength $found] code changes near [format %.1f [expr {$time * 1e9}]] ns, where code $code was set"
             }
@@ -233,11 +265,17 @@ proc circuit::ring_run {name static trim plan} {
             error "circuit: $name reads code $measured where $code was set"
         }
         set frequency {}
+        set earlier {}
         if {$counted} {
-            set frequency [meter::frequency $wave v(out) $threshold $from $to]
+            if {[catch {meter::settled $wave v(out) $threshold $from $length $tolerance} found]} {
+                error "circuit: $name, code $code: $found"
+            }
+            set frequency [dict get $found frequency]
+            set earlier [dict get $found first]
+            set from [expr {$to - $length}]
         }
         lappend result [dict create code $code test_enable $enable from $from to $to \
-                frequency $frequency \
+                frequency $frequency earlier_frequency $earlier \
                 v_top [meter::average $wave v(xdut.top) $from $to] \
                 v_dyn [meter::average $wave v(xdut.dyn) $from $to] \
                 i_static [meter::average $wave i(v.xdut.vsense_static) $from $to] \

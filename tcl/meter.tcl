@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide meter 1.0
 
 namespace eval meter {
-    namespace export load column sample rising frequency windows steps average settling sweep_figures
+    namespace export load column sample rising frequency settled settle_time windows steps average settling sweep_figures return_error
 
     variable minimum_edges 8
     variable skew 2e-9
@@ -183,6 +183,76 @@ proc meter::frequency {data signal threshold from to {minimumEdges {}}} {
     return [Average [rising $data $signal $threshold] $from $to $minimumEdges]
 }
 
+# Two windows of LENGTH back to back from FROM. A run that is still settling reads
+# different frequencies in them, so a difference over TOLERANCE fails. The figure is the
+# later window's.
+proc meter::settled {data signal threshold from length tolerance {minimumEdges {}}} {
+    variable minimum_edges
+    if {$minimumEdges eq ""} {
+        set minimumEdges $minimum_edges
+    }
+    if {$length <= 0} {
+        error "meter: window length [Nanoseconds $length] ns is not positive"
+    }
+    set middle [expr {$from + $length}]
+    set to [expr {$from + 2 * $length}]
+    set times [Scale $data]
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "meter: windows [Nanoseconds $from] to [Nanoseconds $to] ns lie outside the data,\
+                which run from [Nanoseconds [lindex $times 0]] to [Nanoseconds [lindex $times end]] ns"
+    }
+
+    set edges [rising $data $signal $threshold]
+    set first [Average $edges $from $middle $minimumEdges]
+    set second [Average $edges $middle $to $minimumEdges]
+    set drift [expr {$second - $first}]
+    if {abs($drift) > $tolerance} {
+        error [format "meter: %s not settled, %.4f GHz from %s to %s ns and %.4f GHz from %s to %s ns\
+                differ by %.2f MHz, more than %.2f MHz" $signal \
+                [expr {$first / 1e9}] [Nanoseconds $from] [Nanoseconds $middle] \
+                [expr {$second / 1e9}] [Nanoseconds $middle] [Nanoseconds $to] \
+                [expr {$drift / 1e6}] [expr {$tolerance / 1e6}]]
+    }
+    return [dict create frequency $second first $first drift $drift]
+}
+
+# Settle time of a long run: the earliest offset from BEGIN, on a grid of STEP, after
+# which every pair of windows up to END agrees within TOLERANCE. Returns it with the
+# later window's frequency there against the last window before END, and every pair.
+proc meter::settle_time {data signal threshold begin end length tolerance {step 0.25e-9}} {
+    if {$length <= 0 || $step <= 0} {
+        error "meter: window length and grid step must be positive"
+    }
+    set times [Scale $data]
+    if {$begin < [lindex $times 0] || $end > [lindex $times end]} {
+        error "meter: [Nanoseconds $begin] to [Nanoseconds $end] ns lies outside the data"
+    }
+    variable minimum_edges
+    set edges [rising $data $signal $threshold]
+    set last [Average $edges [expr {$end - $length}] $end $minimum_edges]
+    set settle {}
+    set pairs {}
+    set count [expr {int(floor(($end - $begin - 2 * $length) / $step + 1e-9))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set offset [expr {$index * $step}]
+        set from [expr {$begin + $offset}]
+        set first [Average $edges $from [expr {$from + $length}] $minimum_edges]
+        set second [Average $edges [expr {$from + $length}] [expr {$from + 2 * $length}] $minimum_edges]
+        lappend pairs [list $offset $first $second]
+        if {abs($second - $first) > $tolerance} {
+            set settle {}
+        } elseif {$settle eq ""} {
+            set settle $offset
+            set error [expr {$second - $last}]
+        }
+    }
+    if {$settle eq ""} {
+        error "meter: $signal does not settle within [expr {$tolerance / 1e6}] MHz between\
+                [Nanoseconds $begin] and [Nanoseconds $end] ns"
+    }
+    return [dict create settle $settle error $error final $last pairs $pairs]
+}
+
 # Code staircase
 
 proc meter::windows {data bits bitThreshold from to {delay 10e-9} {length 15e-9}} {
@@ -317,6 +387,19 @@ proc meter::settling {data signal threshold from to target tolerance {count 8}} 
 }
 
 # Triangle figures
+
+# Distance of the last step's frequency from REFERENCE. The sweep ends on a spare step at
+# CODE, so another last code means the run or the logic ended early.
+proc meter::return_error {steps reference {code 0}} {
+    if {![llength $steps]} {
+        error "meter: no steps to compare with the reference"
+    }
+    lassign [lindex $steps end] change last frequency
+    if {$last != $code} {
+        error "meter: the last step holds code $last, not the spare step's code $code"
+    }
+    return [expr {abs($frequency - $reference)}]
+}
 
 proc meter::sweep_figures {steps} {
     if {[llength $steps] < 3} {

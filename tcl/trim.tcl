@@ -8,6 +8,14 @@ namespace eval trim {
     variable f_high 4.25e9
     variable span 500e6
     variable nominal 16
+
+    # Start codes of the two secant searches, picked near the codes that the first circuit
+    # found at the five corners. Its trims took 6 to 8 ring runs with these and with the
+    # search's default quarter points alike. Set them again once the servoed static DAC
+    # lands, from its codes at f_H over the corners, so that both start codes sit on the
+    # nearly linear part of its transfer around the answer.
+    variable static_start {24 40}
+    variable trim_start {12 22}
     variable static_runs
     variable trim_runs
     array set static_runs {}
@@ -38,11 +46,12 @@ proc trim::calibrate {} {
     variable span
     variable static_runs
     variable trim_runs
+    variable static_start
+    variable trim_start
 
-    # Starts near the codes found at the five corners, to save ring runs
-    set high [search::secant trim::static_frequency $f_high 0 63 {24 40} 4]
+    set high [search::secant trim::static_frequency $f_high 0 63 $static_start 4]
     set static [dict get $high code]
-    set spread [search::secant [list trim::span_of $static] $span 0 31 {12 22} 4]
+    set spread [search::secant [list trim::span_of $static] $span 0 31 $trim_start 4]
     set trim [dict get $spread code]
 
     set top $static_runs($static)

@@ -213,6 +213,22 @@ test sweep-4.7 {codes that are no triangle fail} -body {
     meter::sweep_figures [linsert [triangle] 3 {1e-9 20 4.1e9}]
 } -returnCodes error -match glob -result {*breaks the triangle on the first slope}
 
+test return-4.1 {spare step above the reference} -body {
+    format %.3f [expr {[meter::return_error [triangle {0 4252.5}] 4.25e9] / 1e6}]
+} -result 2.500
+
+test return-4.2 {spare step below the reference reads the same distance} -body {
+    format %.3f [expr {[meter::return_error [triangle {0 4247.5}] 4.25e9] / 1e6}]
+} -result 2.500
+
+test return-4.3 {a run that ends before the spare step fails} -body {
+    meter::return_error [lrange [triangle] 0 end-1] 4.25e9
+} -returnCodes error -match glob -result {*last step holds code 15, not the spare step's code 0}
+
+test return-4.4 {no steps fail} -body {
+    meter::return_error {} 4.25e9
+} -returnCodes error -match glob -result {*no steps*}
+
 
 # Windows, averages and start-up, on data built here
 
@@ -286,6 +302,127 @@ test settling-1.2 {a target twice too high is never reached} -body {
 test settling-1.3 {too few edges fail} -body {
     meter::settling $startup v(out) 0.6 0 1e-9 4.25e9 0.01
 } -returnCodes error -match glob -result {*more than 8 needed*}
+
+# A ring at FIRST until CHANGE, then at SECOND, sampled every 2 ps to 10 ns
+proc drift_data {first second change} {
+    set times {}
+    set values {}
+    set phase 0.0
+    set dt 2e-12
+    for {set index 0} {$index <= 5000} {incr index} {
+        set t [expr {$index * $dt}]
+        lappend times $t
+        lappend values [expr {0.6 + 0.6 * sin($phase)}]
+        set frequency [expr {$t < $change ? $first : $second}]
+        set phase [expr {$phase + 2 * acos(-1) * $frequency * $dt}]
+    }
+    return [dict create time $times v(out) $values]
+}
+
+# Windows 2 to 5.8 ns and 5.8 to 9.6 ns, with the change at the boundary
+proc settled {first second {length 3.8e-9} {from 2e-9}} {
+    set data [drift_data $first $second [expr {$from + $length}]]
+    meter::settled $data v(out) 0.6 $from $length 1e6
+}
+
+test settled-1.1 {a settled tone passes} -body {
+    dict get [settled 4.25e9 4.25e9] frequency
+} -match within -result {4.25e9 2e-6}
+
+test settled-1.2 {a drift of 0.6 MHz passes with the later window as the figure} -body {
+    set result [settled 4.25e9 4.2506e9]
+    list [format %.3f [expr {[dict get $result frequency] / 1e6}]] \
+            [format %.3f [expr {[dict get $result first] / 1e6}]] \
+            [format %.2f [expr {[dict get $result drift] / 1e6}]]
+} -result {4250.600 4250.000 0.60}
+
+test settled-1.3 {a rise of 1.4 MHz fails} -body {
+    settled 4.25e9 4.2514e9
+} -returnCodes error -match glob -result {*not settled, 4.2500 GHz from 2.000 to 5.800 ns and 4.2514 GHz from 5.800 to 9.600 ns differ by 1.40 MHz, more than 1.00 MHz}
+
+test settled-1.4 {a fall of 1.4 MHz fails} -body {
+    settled 4.2514e9 4.25e9
+} -returnCodes error -match glob -result {*not settled*differ by -1.40 MHz*}
+
+test settled-1.5 {a fall of 0.6 MHz passes} -body {
+    dict get [settled 4.2506e9 4.25e9] frequency
+} -match within -result {4.25e9 2e-6}
+
+test settled-1.6 {windows too short for 8 edges fail} -body {
+    settled 4.25e9 4.25e9 1e-9
+} -returnCodes error -match glob -result {*4 rising edges between 2.000 and 3.000 ns, at least 8 needed}
+
+test settled-1.7 {a second window past the end of the data fails} -body {
+    settled 4.25e9 4.25e9 3.8e-9 4e-9
+} -returnCodes error -match glob -result {*windows 4.000 to 11.600 ns lie outside the data*}
+
+test settled-1.8 {a window of no length fails} -body {
+    settled 4.25e9 4.25e9 0
+} -returnCodes error -match glob -result {*is not positive}
+
+test settled-1.9 {a stuck ring fails} -body {
+    meter::settled $tone v(flat) 0.6 1e-9 3.8e-9 1e6
+} -returnCodes error -match glob -result {*0 rising edges*}
+
+# A ring approaching 4.25 GHz as f0 - A exp(-t / tau), sampled every 2 ps to 30 ns.
+# Two windows of L starting at s differ by A tau / L exp(-s / tau) (1 - exp(-L / tau))^2.
+proc approach_data {amplitude tau} {
+    set times {}
+    set values {}
+    set phase 0.0
+    set dt 2e-12
+    for {set index 0} {$index <= 15000} {incr index} {
+        set t [expr {$index * $dt}]
+        lappend times $t
+        lappend values [expr {0.6 + 0.6 * sin($phase)}]
+        set frequency [expr {4.25e9 - $amplitude * exp(-$t / $tau)}]
+        set phase [expr {$phase + 2 * acos(-1) * $frequency * $dt}]
+    }
+    return [dict create time $times v(out) $values]
+}
+
+proc expected_settle {amplitude tau length tolerance} {
+    set scale [expr {abs($amplitude) * $tau / $length * pow(1 - exp(-$length / $tau), 2)}]
+    return [expr {$tau * log($scale / $tolerance)}]
+}
+
+set rising [approach_data 100e6 2.5e-9]
+set falling [approach_data -100e6 2.5e-9]
+
+test settle_time-1.1 {a rising approach settles where the pair drift falls to 1 MHz} -body {
+    set result [meter::settle_time $rising v(out) 0.6 0 30e-9 3.8e-9 1e6]
+    set expected [expected_settle 100e6 2.5e-9 3.8e-9 1e6]
+    list [expr {abs([dict get $result settle] - $expected) <= 0.3e-9}] \
+            [expr {[dict get $result error] < 0 && [dict get $result error] > -1e6}]
+} -result {1 1}
+
+test settle_time-1.2 {a falling approach settles at the same time, from above} -body {
+    set result [meter::settle_time $falling v(out) 0.6 0 30e-9 3.8e-9 1e6]
+    set expected [expected_settle 100e6 2.5e-9 3.8e-9 1e6]
+    list [expr {abs([dict get $result settle] - $expected) <= 0.3e-9}] \
+            [expr {[dict get $result error] > 0 && [dict get $result error] < 1e6}]
+} -result {1 1}
+
+test settle_time-1.3 {twice the tolerance settles one tau ln 2 earlier} -body {
+    set result [meter::settle_time $rising v(out) 0.6 0 30e-9 3.8e-9 2e6]
+    expr {abs([dict get $result settle] - [expected_settle 100e6 2.5e-9 3.8e-9 2e6]) <= 0.3e-9}
+} -result 1
+
+test settle_time-1.4 {the final frequency is the last window's} -body {
+    dict get [meter::settle_time $rising v(out) 0.6 0 30e-9 3.8e-9 1e6] final
+} -match within -result {4.25e9 1e-5}
+
+test settle_time-1.5 {a run that keeps drifting fails} -body {
+    meter::settle_time [approach_data 100e6 50e-9] v(out) 0.6 0 30e-9 3.8e-9 1e6
+} -returnCodes error -match glob -result {*does not settle within 1.0 MHz*}
+
+test settle_time-1.6 {a range past the data fails} -body {
+    meter::settle_time $rising v(out) 0.6 0 40e-9 3.8e-9 1e6
+} -returnCodes error -match glob -result {*lies outside the data}
+
+test settle_time-1.7 {a stuck ring fails} -body {
+    meter::settle_time $tone v(flat) 0.6 0 9.5e-9 3.8e-9 1e6
+} -returnCodes error -match glob -result {*0 rising edges*}
 
 test windows-1.1 {windows of the staircase, with codes and bounds} -body {
     set result [meter::windows $stair $bits 0.6 0 1 10e-9 14.5e-9]

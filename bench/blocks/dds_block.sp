@@ -9,8 +9,8 @@ Vdd vdd 0 pwl(0 0 10n {vdd})
 Vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 Rclk clk_src clk 50
 
-* reset released mid-period
-Vrst rst_src 0 pwl(0 0 62.475n 0 62.525n {vdd})
+* reset released mid-period, as in the sweep bench
+Vrst rst_src 0 pwl(0 0 37.475n 0 37.525n {vdd})
 Rrst rst_src rst_n 50
 
 * bridges and logic
@@ -35,30 +35,31 @@ Cload2 code2 0 20f
 Cload1 code1 0 20f
 Cload0 code0 0 20f
 
+* time step of the decks that hold the ring (doc/time_step.md), so d_cosim is tried with it
+.option method=trap reltol=1e-4
+
 .control
 save clk vdd code5 code4 code3 code2 code1 code0
-* Hold the step under 50 ps. Without it, tt stopped with a timestep too small
-* on vdd#branch where a source corner meets a d_cosim event.
-tran 5p 325n 0 50p
+tran 1p 275.5n 0 3p
 
 * code read from the buffered bits
-meas tran vdd_end find v(vdd) at=320n
+meas tran vdd_end find v(vdd) at=270n
 let threshold = vdd_end / 2
 let code = 32 * (v(code5) gt threshold) + 16 * (v(code4) gt threshold) + 8 * (v(code3) gt threshold) + 4 * (v(code2) gt threshold) + 2 * (v(code1) gt threshold) + (v(code0) gt threshold)
-meas tran code_reset find code at=50n
-meas tran code_0 find code at=87.5n
-meas tran code_1 find code at=112.5n
-meas tran code_2 find code at=137.5n
-meas tran code_3 find code at=162.5n
-meas tran code_4 find code at=187.5n
-meas tran code_5 find code at=212.5n
-meas tran code_6 find code at=237.5n
-meas tran code_7 find code at=262.5n
-meas tran code_8 find code at=287.5n
+meas tran code_reset find code at=25n
+meas tran code_0 find code at=62.5n
+meas tran code_1 find code at=87.5n
+meas tran code_2 find code at=112.5n
+meas tran code_3 find code at=137.5n
+meas tran code_4 find code at=162.5n
+meas tran code_5 find code at=187.5n
+meas tran code_6 find code at=212.5n
+meas tran code_7 find code at=237.5n
+meas tran code_8 find code at=262.5n
 
 * clock edge to buffered bit
-meas tran delay_rise trig v(clk) val=threshold rise=1 td=95n targ v(code4) val=threshold rise=1 td=95n
-meas tran delay_fall trig v(clk) val=threshold rise=1 td=195n targ v(code4) val=threshold fall=1 td=195n
+meas tran delay_rise trig v(clk) val=threshold rise=1 td=70n targ v(code4) val=threshold rise=1 td=70n
+meas tran delay_fall trig v(clk) val=threshold rise=1 td=170n targ v(code4) val=threshold fall=1 td=170n
 let delay_rise_ps = delay_rise * 1e12
 let delay_fall_ps = delay_fall * 1e12
 print delay_rise_ps delay_fall_ps

@@ -64,7 +64,23 @@ drop at full scale is now 25 mV.
 ## Logic and benches
 
 **Timestep too small with d_cosim.** The DDS deck stopped at times where a source corner met a
-d_cosim event. A maximum step of 50 ps or less fixed it, and the whole-circuit decks use 4 ps.
+d_cosim event. A maximum step of 50 ps or less fixed it. The decks now run trap at 3 ps, and
+the DDS deck runs clean at that step at all five corners (doc/time_step.md).
+
+**The ring read 10 MHz slow at the whole-circuit step.** Every whole-circuit deck ran gear at
+4 ps while the ring bench ran at 1 ps. In `make time-step` (forced ring, schematic) gear at
+4 ps reads 10.2 MHz (tt), 10.4 MHz (ss_cold) and 11.0 MHz (ff_hot) under gear at 1 ps, and
+trap at 4 ps still reads 2.5 to 2.9 MHz under trap at 1 ps. Trap at 3 ps lies within 1.7 MHz
+of trap at 0.75 ps at all three corners, and every deck that holds the ring now uses it.
+
+**Calibration windows counted a ring that was still speeding up.** The trim's static run
+settled 8 ns from the operating point and counted 3.8 ns, but the frequency rises for about
+20 ns. In `make time-step` (schematic) two successive 3.8 ns windows first agree within 1 MHz
+12 ns after the start at tt and 14 ns at ss_cold. The runs now settle 16 ns and fail when two
+windows back to back differ by more than 1 MHz. With it, the tt trim bench reads static 44 at
+4.2614 GHz, where the old window read 4.2479 GHz, so the search now ends at static 43 with
+fh_error 10.4 MHz where it printed 2.1 MHz before (`signoff sim signoff/odisweep.toml trim
+--corner tt`, schematic).
 
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
