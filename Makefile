@@ -39,7 +39,8 @@ ring-corners:
 	signoff sim $(CONFIG) ring --out build/ring
 	tclsh tcl/ring_table.tcl build/ring/spec/ring > doc/ring_corners.md
 
-# Time-step and settling study at the corners, recorded in doc/time_step.md (outside CI)
+# Time-step and settling study at the corners, recorded in doc/time_step.md (outside CI,
+# about 70 minutes and 90 CPU-minutes with two runs at once)
 TIME_STEP := build/time_step
 time-step: rtl
 	signoff sim -j 2 bench/time_step.toml time_step --corner tt,ss_cold,ff_hot --out $(TIME_STEP)/ring

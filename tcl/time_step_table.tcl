@@ -174,13 +174,14 @@ proc time_step::document {folder} {
 
     append out "## Ring against method and step\n\n"
     append out "The ring is bench/ring.sp's: ring_dco with 50 fF on OUT and TOP forced near the V_TOP of\n"
-    append out "f_H ([join [lmap corner $ringCorners {string cat $corner " " [value [dict get $ring $corner] v_top_v]}] {, }] V).\n"
-    append out "Each run lasts 24 ns and counts rising edges of OUT from 8 ns to the end. The error is\n"
-    append out "against the same method at a quarter of the step with reltol 1e-4. CPU time is the\n"
-    append out "ngspice process's own, read from /proc before and after the transient, per simulated\n"
-    append out "nanosecond. It still moves by 10 to 30% from run to run with the load on the machine,\n"
-    append out "so the Newton iterations are given too. The solver options leave the frequency alone,\n"
-    append out "because the maximum step sets the step, and they are judged on the whole circuit below.\n\n"
+    append out "f_H ([join [lmap corner $ringCorners {string cat $corner " " [value [dict get $ring $corner] v_top_v]}] {, }] V). Each run lasts 24 ns\n"
+    append out "and counts rising edges of OUT from 8 ns to the end. The error is against the same method\n"
+    append out "at a quarter of the step with reltol 1e-4, and a blank means that run was not made. CPU\n"
+    append out "time is the ngspice process's own, read from /proc before and after the transient, per\n"
+    append out "simulated nanosecond. Between runs that take the same steps it still moves by up to 40%\n"
+    append out "with the load on the machine, so the Newton iterations are given too. The solver options\n"
+    append out "leave the frequency alone, because the maximum step sets the step, so they are judged on\n"
+    append out "the whole circuit below.\n\n"
     append out "| Method | Step | Options | Error tt (MHz) | Error ss_cold | Error ff_hot | CPU tt (s/ns) | CPU ss_cold | CPU ff_hot | CPU against gear 4 ps | Iterations against gear 4 ps |\n"
     append out "|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
@@ -188,7 +189,11 @@ proc time_step::document {folder} {
         set cells [list $rowMethod [step_text $rowStep] [dict get $option_text $variant]]
         dict for {corner figures} $ring {
             set error [quarter_error $figures {*}$row]
-            lappend cells [expr {$error eq "" ? "" : [format %+.2f [expr {$error / 1e6}]]}]
+            if {$error eq ""} {
+                lappend cells ""
+            } else {
+                lappend cells [format %+.2f [expr {$error / 1e6}]]
+            }
         }
         dict for {corner figures} $ring {
             lappend cells [format %.3f [value $figures cpu_s_per_ns_[label {*}$row]]]
@@ -196,7 +201,7 @@ proc time_step::document {folder} {
         lappend cells [format %.2f [relative $ring cpu_s_per_ns $row]] \
                 [format %.2f [relative $ring iterations_per_ns $row]]
         if {$row eq $chosen} {
-            set cells [lmap cell $cells {expr {$cell eq "" ? "" : "**$cell**"}}]
+            set cells [lmap cell $cells {if {$cell eq ""} {string cat} {string cat ** $cell **}}]
         }
         append out "| [join $cells { | }] |\n"
     }
@@ -253,7 +258,9 @@ proc time_step::document {folder} {
                 [value $figures start_final_ghz] [value $figures step_settle_ns] \
                 [value $figures step_error_mhz] [value $figures step_final_ghz]]
     }
-    append out [format "\nThe longest is %.2f ns, and circuit::settle gives %.2f ns over it.\n" $longest [expr {$settleNs - $longest}]]
+    append out [format "\nThe longest is %.2f ns, and circuit::settle gives %.2f ns over it. The settle follows\n" $longest [expr {$settleNs - $longest}]]
+    append out "the static DAC's bias and the top node, so it is measured again with `make time-step`\n"
+    append out "whenever either changes, and circuit::settle is set from this table.\n"
     return $out
 }
 
