@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep ring-corners plot clean
+.PHONY: all test unit signoff sweep ring-corners plot clean layout layout-plot
 
 all: rtl
 
@@ -19,14 +19,14 @@ unit:
 # One job for each bench run (35), so the sweep runs start at once; the other benches run
 # under nice and yield to them
 # Every configuration in signoff/ runs, and either one failing fails the target
-signoff: rtl
+signoff: rtl layout
 	status=0; \
 	signoff run -j 40 $(CONFIG) || status=1; \
 	signoff run $(ARRAY_CONFIG) || status=1; \
 	exit $$status
 
 # Whole circuit at tt, with its step frequencies
-sweep: rtl
+sweep: rtl layout
 	signoff sim $(CONFIG) sweep --corner tt --out build/sweep
 	@grep -h "^step at\|^f_\|^slope\|^power\|^startup" build/sweep/spec/sweep/tt/command.log
 
@@ -35,9 +35,22 @@ plot:
 	tclsh tcl/plot_sweep.tcl build/sweep/spec/sweep/tt/sweep.dat doc/sweep_tt.png
 
 # Ring bench at all five corners, recorded in doc/ring_corners.md
-ring-corners:
+ring-corners: layout
 	signoff sim $(CONFIG) ring --out build/ring
 	tclsh tcl/ring_table.tcl build/ring/spec/ring > doc/ring_corners.md
+
+# Unit array GDS from the kit's PCells, remade on every call because it takes seconds
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+ARRAY_GDS := build/layout/dynamic_dac_array.gds
+
+layout:
+	@mkdir -p $(dir $(ARRAY_GDS))
+	$(KLAYOUT) -r layout/dynamic_dac_array.py -rd output=$(ARRAY_GDS)
+
+# Picture of the unit array in doc/
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot_array.py -rd gds=$(ARRAY_GDS) -rd output=doc/dynamic_dac_array.png
 
 clean:
 	rm -rf build

@@ -149,21 +149,81 @@ XMC_T7_7 T7 VCN S_T7_7 VSS sg13_lv_nmos w=2u l=1u       $ unit cascode, small ga
 XMS_T7_8 S_T7_8 VBN VSS VSS sg13_lv_nmos w=0.8u l=8u      $ unit source, least area for 1.3% sigma
 XMC_T7_8 T7 VCN S_T7_8 VSS sg13_lv_nmos w=2u l=1u       $ unit cascode, small gate load on VCN
 
-* dummy unit, switched off
+* dummy units, gates and cascode drains on VSS so they carry no current
+* The dummy inside the 8 by 8 block fills its one spare place, and the ring of 36 around it
+* gives every edge unit the neighbours of an inner one. They are drawn, so they stay here for LVS.
 XMS_DUMMY S_DUMMY VSS VSS VSS sg13_lv_nmos w=0.8u l=8u       $ same as a unit source
 XMC_DUMMY VSS VSS S_DUMMY VSS sg13_lv_nmos w=2u l=1u         $ same as a unit cascode
-
-* wire loads until the array is drawn
-XCVBN VBN VSS cparasitic c=20f
-XCVCN VCN VSS cparasitic c=20f
-XCB0 B0 VSS cparasitic c=3f
-XCB1 B1 VSS cparasitic c=4f
-XCB2 B2 VSS cparasitic c=6f
-XCT1 T1 VSS cparasitic c=10f
-XCT2 T2 VSS cparasitic c=10f
-XCT3 T3 VSS cparasitic c=10f
-XCT4 T4 VSS cparasitic c=10f
-XCT5 T5 VSS cparasitic c=10f
-XCT6 T6 VSS cparasitic c=10f
-XCT7 T7 VSS cparasitic c=10f
+XMS_RING_1 S_RING_1 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_1 VSS VSS S_RING_1 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_2 S_RING_2 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_2 VSS VSS S_RING_2 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_3 S_RING_3 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_3 VSS VSS S_RING_3 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_4 S_RING_4 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_4 VSS VSS S_RING_4 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_5 S_RING_5 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_5 VSS VSS S_RING_5 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_6 S_RING_6 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_6 VSS VSS S_RING_6 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_7 S_RING_7 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_7 VSS VSS S_RING_7 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_8 S_RING_8 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_8 VSS VSS S_RING_8 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_9 S_RING_9 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u     $ same as a unit source
+XMC_RING_9 VSS VSS S_RING_9 VSS sg13_lv_nmos w=2u l=1u       $ same as a unit cascode
+XMS_RING_10 S_RING_10 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_10 VSS VSS S_RING_10 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_11 S_RING_11 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_11 VSS VSS S_RING_11 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_12 S_RING_12 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_12 VSS VSS S_RING_12 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_13 S_RING_13 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_13 VSS VSS S_RING_13 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_14 S_RING_14 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_14 VSS VSS S_RING_14 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_15 S_RING_15 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_15 VSS VSS S_RING_15 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_16 S_RING_16 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_16 VSS VSS S_RING_16 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_17 S_RING_17 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_17 VSS VSS S_RING_17 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_18 S_RING_18 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_18 VSS VSS S_RING_18 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_19 S_RING_19 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_19 VSS VSS S_RING_19 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_20 S_RING_20 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_20 VSS VSS S_RING_20 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_21 S_RING_21 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_21 VSS VSS S_RING_21 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_22 S_RING_22 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_22 VSS VSS S_RING_22 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_23 S_RING_23 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_23 VSS VSS S_RING_23 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_24 S_RING_24 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_24 VSS VSS S_RING_24 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_25 S_RING_25 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_25 VSS VSS S_RING_25 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_26 S_RING_26 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_26 VSS VSS S_RING_26 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_27 S_RING_27 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_27 VSS VSS S_RING_27 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_28 S_RING_28 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_28 VSS VSS S_RING_28 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_29 S_RING_29 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_29 VSS VSS S_RING_29 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_30 S_RING_30 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_30 VSS VSS S_RING_30 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_31 S_RING_31 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_31 VSS VSS S_RING_31 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_32 S_RING_32 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_32 VSS VSS S_RING_32 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_33 S_RING_33 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_33 VSS VSS S_RING_33 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_34 S_RING_34 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_34 VSS VSS S_RING_34 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_35 S_RING_35 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_35 VSS VSS S_RING_35 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
+XMS_RING_36 S_RING_36 VSS VSS VSS sg13_lv_nmos w=0.8u l=8u   $ same as a unit source
+XMC_RING_36 VSS VSS S_RING_36 VSS sg13_lv_nmos w=2u l=1u     $ same as a unit cascode
 .ends dynamic_dac_array
