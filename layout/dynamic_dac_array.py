@@ -51,7 +51,6 @@ def layer(number, datatype):
     return layout.layer(number, datatype)
 
 
-ACTIV = layer(1, 0)
 GATPOLY = layer(5, 0)
 CONT = layer(6, 0)
 METAL1 = layer(8, 0)
@@ -126,6 +125,7 @@ def unit(column, row, segment):
     drain_x = x + 7.195
     stub_y = y + (STUB_Y[0] + STUB_Y[1]) / 2
 
+    # dummy: both gates and the cascode drain on VSS
     if segment is None:
         rect(METAL1, x + 0.33, y + 0.58, x + 1.0, y + 0.84)
         rect(METAL1, x + 6.13, y + 0.58, x + 6.53, y + 2.57)
@@ -133,6 +133,7 @@ def unit(column, row, segment):
         rect(METAL1, x + 6.13, y + STUB_Y[0], x + 7.00, y + STUB_Y[1])
         return
 
+    # gates up to the bias rails
     via1(x + 3.3, y + sum(VBN_RAIL_Y) / 2)
     via1(x + 6.33, y + sum(VCN_RAIL_Y) / 2)
 

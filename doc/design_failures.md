@@ -69,3 +69,28 @@ d_cosim event. A maximum step of 50 ps or less fixed it, and the whole-circuit d
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
 0.97. The unit tests caught it and the LSB is now computed in floating point.
+
+## Unit array layout
+
+**Extracted segment outputs settled too slowly.** The first drawn array gave every column ten
+Metal3 tracks at 0.55 um pitch and every segment a full-width Metal2 trunk at 0.6 um pitch.
+Extraction put 84 fF on T1 and 27 fF on B0, with 38 fF between T1 and T2 and 18 fF between B0
+and B1, where the schematic had estimated 10 fF and 3 fF. A segment node moves by about
+40 mV when it is steered between the dump and OUT, and the single B0 unit recharges its
+node with about 1 uA, so OUT was still creeping 3 ns after a code change. The array bench
+with 3 ns steps read a DNL of up to 0.83 LSB (2 of 20 samples over 0.5 LSB, `signoff sim
+signoff/dynamic_dac_array.toml array --corner tt`, extracted). Tracks are now drawn only
+for the segments that a column holds and spread across the tile, and each trunk is only as
+long as its segment needs, at 1 um pitch. That gives T1 34 fF and B0 4 fF, and the same
+bench read 0.189 LSB worst.
+
+**Three nanosecond code steps still read half-settled currents.** On one sample (extracted,
+tt) the DNL read 0.189 LSB with 3 ns steps, 0.090 LSB with 5 ns and 0.088 LSB with 10 ns, and
+the error sat at the major carries as a low reading followed by a high one. The array bench
+therefore holds each code for 5 ns and averages from 3.5 ns on. The dnl bench of the whole
+circuit keeps its 3 ns steps and read 0.132 LSB worst on the extracted array (`signoff sim
+signoff/odisweep.toml dnl --corner tt`, 20 samples).
+
+**The 0.8u/8u sources do not fit 60 by 60 um.** A source with its contacts is 8.68 um long,
+more than the 6 um a tile that a ten-by-ten block allows. The array is drawn at 95.2 by
+52.7 um, and doc/dynamic_dac_array.md proposes split sources.
