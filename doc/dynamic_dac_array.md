@@ -43,8 +43,8 @@ direction cancels inside each segment. B1 takes a diagonal pair of the centre fo
 B0 and the spare dummy take the other pair, so B0 sits half a pitch off the centre in both
 directions. Each thermometer segment pairs a group near the centre with one near the edge,
 and the groups and their order T1 to T7 were picked by a small search that kept the INL
-from a bowl-shaped gradient, with the tile's real aspect ratio, low. Random mismatch (about 1.3% sigma
-a unit) still dominates, so this ordering matters less than the symmetry.
+from a bowl-shaped gradient, with the tile's real aspect ratio, low. Random mismatch (about
+1.3% sigma a unit) still dominates, so this ordering matters less than the symmetry.
 
 ## Unit tile and wiring
 
@@ -88,11 +88,12 @@ arrangement of these sources fits, whatever the wiring.
 The smallest change we see is to draw every source as two 0.8u/4u devices in series with one
 gate. The gate area and W/L stay the same, so the kit's mismatch model gives the same
 threshold term (3.9 mV over the root of the gate area) and a smaller width term, because the
-two halves draw their width errors apart. Two half sources stacked under one gate make a
-tile of about 5.2 by 5.5 um, or about 55 by 55 um of tiles with the ring. The split source
-carries about 10% less current than the single one at the same gate voltage (0.8u/8u with a
-2u/1u cascode at tt: 1.202 uA against 1.079 uA), so the reference mirror's 42-unit diode and
-its five-unit start-up detector must be split the same way to keep the ratio.
+two halves draw their width errors apart. We estimate that two half sources stacked under
+one gate make a tile of about 5.2 by 5.5 um, or about 55 by 55 um of tiles with the ring,
+plus the trunks below. This is not drawn yet. In a scratch operating point at tt the split
+source with its 2u/1u cascode carried 1.079 uA where the single 0.8u/8u source carried
+1.202 uA at the same gate voltage (about 10% less), so the reference mirror's 42-unit diode
+and its five-unit start-up detector must be split the same way to keep the ratio.
 
 ## Results
 
