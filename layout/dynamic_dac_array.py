@@ -19,20 +19,32 @@ SEGMENTS = {"a": "B0", "b": "B1", "c": "B2", "A": "T1", "B": "T2", "C": "T3",
             "D": "T4", "E": "T5", "F": "T6", "G": "T7"}
 TRACKS = ["B0", "B1", "B2", "T1", "T2", "T3", "T4", "T5", "T6", "T7"]
 
-TILE_WIDTH = 9.2
-TILE_HEIGHT = 4.2
+# segment trunks run in the dummy rows, neighbouring trunks never carry neighbouring bits
+BOTTOM_TRUNKS = ["B0", "B2", "T2", "T4", "T6"]
+TOP_TRUNKS = ["B1", "T1", "T3", "T5", "T7"]
+
+TILE_WIDTH = 5.2
+TILE_HEIGHT = 5.2
 TILES = len(PLACEMENT) + 2
 
+# source halves, one above the other, and the cascode turned by 90 degrees above them
 SOURCE_X = 0.26
-SOURCE_Y = 0.95
-CASCODE_X = 8.94
-CASCODE_Y = 2.10
+LOWER_Y = 0.75
+UPPER_Y = 2.05
+CASCODE_X = SOURCE_X + 2.0
+CASCODE_Y = 3.15
 
-TRACK_SPAN = (0.9, 6.0)
-STUB_Y = (3.48, 3.78)
-VBN_RAIL_Y = (0.56, 0.86)
-VCN_RAIL_Y = (2.79, 3.09)
-TRUNK_Y0 = -1.2
+GATE_Y = 1.80
+GATE_CONTACTS_X = (1.2, 1.9, 2.78, 3.48)
+VBN_VIA_X = 2.6
+TIE_BAR_X = (CASCODE_X + 0.32, CASCODE_X + 0.58)
+DRAIN_X = 1.26
+STUB_Y = (4.53, 4.83)
+
+TRACK_SPAN = (0.6, 4.6)
+VBN_RAIL_Y = (1.65, 1.95)
+VCN_RAIL_Y = (3.84, 4.14)
+TRUNK_Y0 = 0.7
 TRUNK_PITCH = 1.0
 
 VSS_BAR_X = (-0.8, -0.3)
@@ -86,7 +98,9 @@ def port(name, metal, x1, y1, x2, y2):
 
 
 # kit cells, each made once
-source_cell = layout.create_cell("nmos", "SG13_dev", {"w": "0.8u", "l": "8u", "ng": "1"})
+# The 0.8u/8u source is drawn as two 0.8u/4u halves in series under one gate, so that a
+# tile is 5.2 um wide. The gate area and W/L stay those of the single device.
+half_cell = layout.create_cell("nmos", "SG13_dev", {"w": "0.8u", "l": "4u", "ng": "1"})
 cascode_cell = layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "1u", "ng": "1"})
 array_width = TILES * TILE_WIDTH
 tap_cell = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % array_width, "l": "0.36u"})
@@ -101,46 +115,45 @@ def unit(column, row, segment):
     """One unit tile. A dummy has its gates and the cascode drain on VSS."""
     x = column * TILE_WIDTH
     y = row * TILE_HEIGHT
-    place(source_cell, x + SOURCE_X, y + SOURCE_Y)
+    place(half_cell, x + SOURCE_X, y + LOWER_Y)
+    place(half_cell, x + SOURCE_X, y + UPPER_Y)
     place(cascode_cell, x + CASCODE_X, y + CASCODE_Y, 90)
 
-    # source gate contacts below the channel
-    rect(GATPOLY, x + 0.60, y + 0.56, x + 8.60, y + 0.80)
-    for contact_x in (2.0, 4.6, 7.2):
-        square(CONT, x + contact_x, y + 0.71, 0.16)
-    rect(METAL1, x + 1.0, y + 0.58, x + 8.0, y + 0.84)
+    # one poly across both halves, contacted in the gap between them
+    rect(GATPOLY, x + SOURCE_X + 0.34, y + LOWER_Y + 0.9, x + SOURCE_X + 4.34, y + UPPER_Y - 0.1)
+    for contact_x in GATE_CONTACTS_X:
+        square(CONT, x + SOURCE_X + contact_x, y + GATE_Y, 0.16)
+    rect(METAL1, x + SOURCE_X + 1.0, y + GATE_Y - 0.13, x + SOURCE_X + 3.68, y + GATE_Y + 0.13)
 
-    # source to the substrate tie, drain up to the cascode source
-    rect(METAL1, x + 0.33, y + 0.20, x + 0.49, y + 1.0)
-    rect(METAL1, x + 8.71, y + 1.70, x + 8.87, y + 2.33)
+    # lower half's source to the substrate tie, the halves joined at their right ends, and
+    # the upper half's drain up to the cascode source
+    rect(METAL1, x + SOURCE_X + 0.07, y + 0.20, x + SOURCE_X + 0.23, y + LOWER_Y + 0.1)
+    rect(METAL1, x + SOURCE_X + 4.45, y + LOWER_Y + 0.7, x + SOURCE_X + 4.61, y + UPPER_Y + 0.1)
+    rect(METAL1, x + SOURCE_X + 0.07, y + UPPER_Y + 0.7, x + SOURCE_X + 0.23, y + CASCODE_Y + 0.23)
 
-    # cascode gate contacts on its left end
-    rect(GATPOLY, x + 6.10, y + 2.44, x + 6.80, y + 3.44)
-    for contact_y in (2.70, 3.18):
-        square(CONT, x + 6.33, y + contact_y, 0.16)
-    rect(METAL1, x + 6.13, y + 2.57, x + 6.53, y + 3.31)
+    # cascode gate contacts on its right end
+    rect(GATPOLY, x + CASCODE_X + 0.1, y + CASCODE_Y + 0.34, x + CASCODE_X + 0.75, y + CASCODE_Y + 1.34)
+    for contact_y in (0.60, 1.08):
+        square(CONT, x + CASCODE_X + 0.45, y + CASCODE_Y + contact_y, 0.16)
+    rect(METAL1, x + TIE_BAR_X[0], y + CASCODE_Y + 0.47, x + TIE_BAR_X[1], y + CASCODE_Y + 1.21)
 
-    # landing for the cascode drain
-    rect(METAL1, x + 7.00, y + STUB_Y[0], x + 7.39, y + STUB_Y[1])
-    drain_x = x + 7.195
-    stub_y = y + (STUB_Y[0] + STUB_Y[1]) / 2
-
-    # dummy: both gates and the cascode drain on VSS
+    # dummy: both gates and the cascode drain on VSS through one bar down to the tie
     if segment is None:
-        rect(METAL1, x + 0.33, y + 0.58, x + 1.0, y + 0.84)
-        rect(METAL1, x + 6.13, y + 0.58, x + 6.53, y + 2.57)
-        rect(METAL1, x + 6.13, y + 3.31, x + 6.53, y + STUB_Y[1])
-        rect(METAL1, x + 6.13, y + STUB_Y[0], x + 7.00, y + STUB_Y[1])
+        rect(METAL1, x + TIE_BAR_X[0], y + 0.20, x + TIE_BAR_X[1], y + CASCODE_Y + 1.61)
+        rect(METAL1, x + CASCODE_X - 0.1, y + CASCODE_Y + 1.45, x + TIE_BAR_X[1], y + CASCODE_Y + 1.61)
         return
 
     # gates up to the bias rails
-    via1(x + 3.3, y + sum(VBN_RAIL_Y) / 2)
-    via1(x + 6.33, y + sum(VCN_RAIL_Y) / 2)
+    via1(x + VBN_VIA_X, y + GATE_Y)
+    via1(x + CASCODE_X + 0.45, y + sum(VCN_RAIL_Y) / 2)
 
     # drain to its segment's track
-    track_x = track_position[(column, segment)]
+    drain_x = x + DRAIN_X
+    stub_y = y + (STUB_Y[0] + STUB_Y[1]) / 2
+    rect(METAL1, drain_x - 0.2, y + STUB_Y[0], drain_x + 0.2, y + STUB_Y[1])
     via1(drain_x, stub_y)
-    rect(METAL2, track_x - 0.15, y + STUB_Y[0], drain_x + 0.15, y + STUB_Y[1])
+    track_x = track_position[(column, segment)]
+    rect(METAL2, min(track_x, drain_x) - 0.15, y + STUB_Y[0], max(track_x, drain_x) + 0.15, y + STUB_Y[1])
     via2(track_x, stub_y)
 
 
@@ -153,18 +166,19 @@ def segment_at(column, row):
 
 # Every column gets a track only for the segments it holds, spread evenly over the tile,
 # to keep the coupling between segment outputs low.
-top_row = {}
+rows_held = {}
 for row in range(TILES):
     for column in range(TILES):
         segment = segment_at(column, row)
         if segment is not None:
-            top_row[(column, segment)] = max(top_row.get((column, segment), 0), row)
+            rows_held.setdefault((column, segment), []).append(row)
 track_position = {}
 for column in range(TILES):
-    held = [segment for segment in TRACKS if (column, segment) in top_row]
+    held = [segment for segment in TRACKS if (column, segment) in rows_held]
     for index, segment in enumerate(held):
         step = (TRACK_SPAN[1] - TRACK_SPAN[0]) / max(len(held) - 1, 1)
-        track_position[(column, segment)] = column * TILE_WIDTH + TRACK_SPAN[0] + step * index
+        offset = round(TRACK_SPAN[0] + step * index, 2)
+        track_position[(column, segment)] = column * TILE_WIDTH + offset
 
 for row in range(TILES):
     for column in range(TILES):
@@ -180,35 +194,42 @@ top_tie = TILES * TILE_HEIGHT + 0.31
 rect(METAL1, VSS_BAR_X[0], 0.05, VSS_BAR_X[1], top_tie)
 rect(METAL1, array_width - VSS_BAR_X[1], 0.05, array_width - VSS_BAR_X[0], top_tie)
 
-# bias rails across every row, trunks on the left
-for row in range(TILES):
+# bias rails across every row of units, trunks on the left
+for row in range(1, TILES - 1):
     y = row * TILE_HEIGHT
     rect(METAL2, VBN_TRUNK_X[0], y + VBN_RAIL_Y[0], array_width, y + VBN_RAIL_Y[1])
     rect(METAL2, VCN_TRUNK_X[0], y + VCN_RAIL_Y[0], array_width, y + VCN_RAIL_Y[1])
     via2(sum(VBN_TRUNK_X) / 2, y + sum(VBN_RAIL_Y) / 2)
     via2(sum(VCN_TRUNK_X) / 2, y + sum(VCN_RAIL_Y) / 2)
-last_row = (TILES - 1) * TILE_HEIGHT
-rect(METAL3, VBN_TRUNK_X[0], VBN_RAIL_Y[0], VBN_TRUNK_X[1], last_row + VBN_RAIL_Y[1])
-rect(METAL3, VCN_TRUNK_X[0], VCN_RAIL_Y[0], VCN_TRUNK_X[1], last_row + VCN_RAIL_Y[1])
+first_row = TILE_HEIGHT
+last_row = (TILES - 2) * TILE_HEIGHT
+rect(METAL3, VBN_TRUNK_X[0], first_row + VBN_RAIL_Y[0], VBN_TRUNK_X[1], last_row + VBN_RAIL_Y[1])
+rect(METAL3, VCN_TRUNK_X[0], first_row + VCN_RAIL_Y[0], VCN_TRUNK_X[1], last_row + VCN_RAIL_Y[1])
 
-# segment outputs: tracks down to a trunk below the array, each trunk as short as it can be
-for index, segment in enumerate(TRACKS):
-    trunk_y = TRUNK_Y0 - TRUNK_PITCH * index
-    xs = [x for (column, name), x in track_position.items() if name == segment]
-    left = min(xs) - 0.5
-    rect(METAL2, left, trunk_y - 0.15, max(xs) + 0.5, trunk_y + 0.15)
-    port(segment, METAL2, left, trunk_y - 0.15, left + 0.3, trunk_y + 0.15)
-    for column in range(TILES):
-        if (column, segment) in top_row:
-            track_x = track_position[(column, segment)]
-            top_y = top_row[(column, segment)] * TILE_HEIGHT + STUB_Y[1]
-            rect(METAL3, track_x - 0.15, trunk_y - 0.15, track_x + 0.15, top_y)
-            via2(track_x, trunk_y)
+# segment outputs: tracks to a trunk in the bottom or top dummy row, each trunk as short as
+# it can be
+for trunks, row in ((BOTTOM_TRUNKS, 0), (TOP_TRUNKS, TILES - 1)):
+    for index, segment in enumerate(trunks):
+        trunk_y = row * TILE_HEIGHT + TRUNK_Y0 + TRUNK_PITCH * index
+        xs = [x for (column, name), x in track_position.items() if name == segment]
+        left = min(xs) - 0.5
+        rect(METAL2, left, trunk_y - 0.15, max(xs) + 0.5, trunk_y + 0.15)
+        port(segment, METAL2, left, trunk_y - 0.15, left + 0.3, trunk_y + 0.15)
+        for column in range(TILES):
+            if (column, segment) in rows_held:
+                track_x = track_position[(column, segment)]
+                if row == 0:
+                    far_y = max(rows_held[(column, segment)]) * TILE_HEIGHT + STUB_Y[1]
+                else:
+                    far_y = min(rows_held[(column, segment)]) * TILE_HEIGHT + STUB_Y[0]
+                rect(METAL3, track_x - 0.15, min(trunk_y - 0.15, far_y), track_x + 0.15,
+                     max(trunk_y + 0.15, far_y))
+                via2(track_x, trunk_y)
 
 # ports
 port("VSS", METAL1, VSS_BAR_X[0], 0.05, VSS_BAR_X[1], 2.0)
-port("VBN", METAL3, VBN_TRUNK_X[0], VBN_RAIL_Y[0], VBN_TRUNK_X[1], VBN_RAIL_Y[0] + 1.0)
-port("VCN", METAL3, VCN_TRUNK_X[0], VCN_RAIL_Y[0], VCN_TRUNK_X[1], VCN_RAIL_Y[0] + 1.0)
+port("VBN", METAL3, VBN_TRUNK_X[0], first_row + VBN_RAIL_Y[0], VBN_TRUNK_X[1], first_row + VBN_RAIL_Y[0] + 1.0)
+port("VCN", METAL3, VCN_TRUNK_X[0], first_row + VCN_RAIL_Y[0], VCN_TRUNK_X[1], first_row + VCN_RAIL_Y[0] + 1.0)
 
 layout.write(output)
 print("dynamic_dac_array: %s, %.2f by %.2f um" % (output, top.dbbox().width(), top.dbbox().height()))

@@ -28,14 +28,18 @@ XMCNP VCN VBP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8          $ eight static uni
 XMCND VCN VCN VSS VSS sg13_lv_nmos w=1.6u l=1u               $ puts the array unit VDS near 0.29 V at tt
 
 * cascoded diode, 42 array units
-XMDIODE YDIODE VBN VSS VSS sg13_lv_nmos w=33.6u l=8u ng=42    $ 42 array sources (0.8u/8u), same density as the array at T = 16
+* The array sources are two 0.8u/4u halves in series, which carry about 10% less than one
+* 0.8u/8u at the same VGS, so the diode and the detector are split the same way.
+XMDIODE YDIODE VBN ZDIODE VSS sg13_lv_nmos w=33.6u l=4u ng=42   $ 42 array sources (two 0.8u/4u in series), same density as the array at T = 16
+XMDIODELOW ZDIODE VBN VSS VSS sg13_lv_nmos w=33.6u l=4u ng=42   $ their halves at VSS
 XMDIODEC VBN VCN YDIODE VSS sg13_lv_nmos w=84u l=1u ng=42     $ 42 array cascodes (2u/1u)
 
 * start-up kick on VBN
 * The legs alone would take about 60 ns to charge the array gates. A PMOS kick charges VBN
 * until five array units out-pull two legs, which is 40% of their final current at T = 16
 * and 64% at T = 0, and stays off in steady state.
-XMDET KICK VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=5            $ five array sources
+XMDET KICK VBN ZDET VSS sg13_lv_nmos w=4u l=4u ng=5            $ five array sources (two 0.8u/4u in series)
+XMDETLOW ZDET VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=5          $ their halves at VSS
 XMDETLOAD KICK VBP VDD VDD sg13_lv_pmos w=2.1u l=0.5u ng=2    $ two legs
 XMKICKP KICKB KICK VDD VDD sg13_lv_pmos w=0.5u l=0.13u        $ inverter, minimum
 XMKICKN KICKB KICK VSS VSS sg13_lv_nmos w=0.36u l=0.13u       $ inverter, minimum
