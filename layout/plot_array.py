@@ -26,5 +26,5 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(output, 900, 500)
+view.save_image(output, 800, 780)
 print("plot_array: %s" % output)

@@ -91,6 +91,15 @@ therefore holds each code for 5 ns and averages from 3.5 ns on. The dnl bench of
 circuit keeps its 3 ns steps and read 0.132 LSB worst on the extracted array (`signoff sim
 signoff/odisweep.toml dnl --corner tt`, 20 samples).
 
-**The 0.8u/8u sources do not fit 60 by 60 um.** A source with its contacts is 8.68 um long,
-more than the 6 um a tile that a ten-by-ten block allows. The array is drawn at 95.2 by
-52.7 um, and doc/dynamic_dac_array.md proposes split sources.
+**The 0.8u/8u sources did not fit 60 by 60 um.** A 0.8u/8u source with its contacts is
+8.68 um long, more than the 6 um a tile that a ten-by-ten block allows, so the first array was
+95.2 by 52.7 um (`signoff run signoff/dynamic_dac_array.toml`, area_um2 5021, extracted). Every
+source is now two 0.8u/4u halves in series under one gate, stacked in a 5.2 by 5.2 um tile,
+and the segment trunks run over the top and bottom dummy rows instead of below the array. The
+cell is 55.2 by 52.4 um (area_um2 2894, wiring_fF 371 against 545, same command, extracted).
+The split unit carries about 10% less at the same VGS, so the reference mirror's diode and
+start-up detector are split the same way. array_dnl read 0.127, 0.148 and 0.108 LSB worst of
+20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/dynamic_dac_array.toml array
+--corner CORNER --samples 20`, extracted), against 0.132, 0.155 and 0.111 LSB before. The
+compliance at code 63 moved by 2 to 3 mV, and ff_hot reads 0.405 V against 0.407 V (`signoff
+sim signoff/odisweep.toml dac_block --corner ff_hot`, extracted array), so it is still open.

@@ -2,10 +2,11 @@
 
 The unit array holds the 63 cascoded NMOS current sources of the dynamic DAC and one dummy,
 placed as an 8 by 8 common-centroid block inside a ring of 36 dummy units. A unit is a source
-of 0.8u/8u and a cascode of 2u/1u, both sg13_lv_nmos, and every device is its own instance of
-the kit's nmos PCell. The layout is written by layout/dynamic_dac_array.py at build time
-(`make layout`, into build/layout/) and is never committed. The decoder and the steering
-switches stay in the schematic parent, spice/dynamic_dac.spice.
+of 0.8u/8u, drawn as two 0.8u/4u halves in series under one gate, and a cascode of 2u/1u, all
+sg13_lv_nmos. Every device, each half included, is its own instance of the kit's nmos PCell.
+The layout is written by layout/dynamic_dac_array.py at build time (`make layout`, into
+build/layout/) and is never committed. The decoder and the steering switches stay in the
+schematic parent, spice/dynamic_dac.spice.
 
 ![Unit array](dynamic_dac_array.png)
 
@@ -43,27 +44,44 @@ direction cancels inside each segment. B1 takes a diagonal pair of the centre fo
 B0 and the spare dummy take the other pair, so B0 sits half a pitch off the centre in both
 directions. Each thermometer segment pairs a group near the centre with one near the edge,
 and the groups and their order T1 to T7 were picked by a small search that kept the INL
-from a bowl-shaped gradient, with the tile's real aspect ratio, low. Random mismatch (about
-1.3% sigma a unit) still dominates, so this ordering matters less than the symmetry.
+from a bowl-shaped gradient low. The search was run for the first tile of 9.2 by 4.2 um. With
+the present square tile, a scratch calculation of the same bowl (1% at the corner units)
+gives an INL of 0.024 LSB against 0.030 LSB before, so the placement was kept. Random mismatch
+(about 1.3% sigma a unit) still dominates, so this ordering matters less than the symmetry.
 
 ## Unit tile and wiring
 
-A tile is 9.2 by 4.2 um. From the bottom it holds a row-long substrate tie (ptap1 PCell) on
-VSS, the source gate contacts, the source with its length along x, and the cascode turned by
-90 degrees above the source's drain end. The source's drain reaches the cascode's source on
-Metal1.
+A tile is 5.2 by 5.2 um. From the bottom it holds a row-long substrate tie (ptap1 PCell) on
+VSS, the lower source half with its length along x, a 0.5 um gap, the upper source half, and
+the cascode turned by 90 degrees above the upper half's left end. One poly covers both halves
+and the gap, and the gate is contacted in the gap, where VBN comes down from its rail. The
+lower half's left end goes to the tie, the two halves are joined at their right ends on
+Metal1, and the upper half's left end goes up to the cascode's source. The cascode's gate is
+contacted at its right end, under the VCN rail.
+
+A single 0.8u/8u source is 8.68 um long with its contacts, so the first tile was 9.2 um wide
+and the block could not fit 60 um. Split in two, each half is 4.68 um long. The gate area and
+W/L stay those of the 0.8u/8u device, and the kit's threshold term (3.9 mV over the root of the
+gate area) is the same. In a scratch operating point at tt with the kit's mismatch (300 units
+of each kind, OUT at 0.9 V, VCN at 0.6 V), the split unit gave 1.26% sigma at 1.14 uA and the
+single 0.8u/8u unit 1.33% at 1.16 uA. At the same VGS the split unit carries about 10% less,
+so the reference mirror's 42-unit diode and five-unit start-up detector are split the same way
+and the mirror ratio holds.
 
 | Layer | Carries |
 |---|---|
 | Metal1 | device terminals, substrate ties, VSS bars at both sides |
-| Metal2 | VBN and VCN rails along every row, one drain stub a unit, one trunk a segment below the array |
+| Metal2 | VBN and VCN rails along every row of units, one drain stub a unit, one trunk a segment in the bottom or top dummy row |
 | Metal3 | one vertical track a segment in each column that holds it, VBN and VCN trunks on the left |
 
 A column holds at most five segments, and its tracks are spread evenly across the tile, so
-neighbouring outputs couple little. Each trunk runs only from the first to the last track of
-its segment. A first cut with ten tracks at 0.55 um pitch in every column and full-width
-trunks at 0.6 um pitch put 84 fF on T1 and coupled T1 to T2 by 38 fF. The segment outputs then
-settled so slowly that 3 ns code steps read a DNL of 0.83 LSB (doc/design_failures.md).
+neighbouring outputs couple little. The segment trunks run at 1 um pitch over the dummy rows,
+which need no bias rails because their gates are on VSS. B0, B2, T2, T4 and T6 run in the
+bottom dummy row and B1, T1, T3, T5 and T7 in the top one, so no two neighbouring trunks carry
+neighbouring bits. Each trunk runs only from the first to the last track of its segment. A
+first cut with ten tracks at 0.55 um pitch in every column and full-width trunks at 0.6 um
+pitch put 84 fF on T1 and coupled T1 to T2 by 38 fF. The segment outputs then settled so
+slowly that 3 ns code steps read a DNL of 0.83 LSB (doc/design_failures.md).
 
 The dummies have their source and cascode gates and the cascode drain on VSS, so they carry no
 current. They are drawn like every other unit and appear in spice/dynamic_dac_array.spice for
@@ -76,24 +94,15 @@ LVS.
 | VSS | Metal1 | left VSS bar |
 | VBN | Metal3 | left trunk |
 | VCN | Metal3 | left trunk, outside VBN |
-| B0, B1, B2, T1 to T7 | Metal2 | left end of each segment's trunk below the array |
+| B0, B2, T2, T4, T6 | Metal2 | left end of each segment's trunk in the bottom dummy row |
+| B1, T1, T3, T5, T7 | Metal2 | left end of each segment's trunk in the top dummy row |
 
 ## Area
 
-The drawn cell is 95.2 by 52.7 um (5021 um2), and the 100 tiles alone take 92 by 42.4 um.
-That misses the 60 by 60 um budget in width. A 0.8u/8u source with its contacts is 8.68 um
-long, while ten tiles in 60 um leave 6 um a tile (7.5 um without the ring), so no 8 by 8
-arrangement of these sources fits, whatever the wiring.
-
-The smallest change we see is to draw every source as two 0.8u/4u devices in series with one
-gate. The gate area and W/L stay the same, so the kit's mismatch model gives the same
-threshold term (3.9 mV over the root of the gate area) and a smaller width term, because the
-two halves draw their width errors apart. We estimate that two half sources stacked under
-one gate make a tile of about 5.2 by 5.5 um, or about 55 by 55 um of tiles with the ring,
-plus the trunks below. This is not drawn yet. In a scratch operating point at tt the split
-source with its 2u/1u cascode carried 1.079 uA where the single 0.8u/8u source carried
-1.202 uA at the same gate voltage (about 10% less), so the reference mirror's 42-unit diode
-and its five-unit start-up detector must be split the same way to keep the ratio.
+The drawn cell is 55.2 by 52.4 um (2894 um2), inside the 60 by 60 um budget. The 100 tiles
+take 52 by 52 um. The VBN and VCN trunks with the left VSS bar add 2.4 um of width and the
+right VSS bar 0.8 um, and the substrate tie above the top row adds 0.4 um of height. The
+segment trunks add nothing, because they run over the dummy rows.
 
 ## Results
 
@@ -104,22 +113,44 @@ reference mirror 20 uA through 1 Mohm and 1 pF with the trim at 16, and holds OU
 averaged from 3.5 ns on, because shorter steps read the segment outputs before they settle.
 The bench instantiates the reference mirror with the IBIAS port (the static DAC's 160 uA
 copy, tied to VDD here), so it needs that version of spice/reference_mirror.spice. The array
-figures below were run with a local copy of the present mirror adapted to those ports (a
-second cascoded 1:8 copy on IBIAS), and the dnl bench with the mirror as it stands.
+figures below were run with a local copy of the present mirror, split diode and detector
+included, adapted to those ports (a second cascoded 1:8 copy on IBIAS).
 
 | Figure | Value | Command |
 |---|---|---|
-| DRC, kit KLayout deck | 0 errors | `signoff run signoff/dynamic_dac_array.toml` |
-| LVS | 200 devices and 13 ports match | same |
-| Wiring capacitance (dynamic_dac_array.wiring_fF) | 545 fF | same |
-| Area (dynamic_dac_array.area_um2) | 5021 um2 | same |
-| array_dnl, worst of 20 samples, tt | 0.132 LSB (INL 0.130 LSB) | same |
-| array_dnl, worst of 20 samples, ss_cold | 0.155 LSB (INL 0.151 LSB) | `signoff sim signoff/dynamic_dac_array.toml array --corner ss_cold --samples 20` |
-| array_dnl, worst of 20 samples, ff_hot | 0.111 LSB (INL 0.111 LSB) | same with `--corner ff_hot` |
-| Full scale over the 20 samples | 69.9 to 74.8 uA (tt), 62.4 to 67.5 uA (ss_cold), 78.3 to 83.0 uA (ff_hot) | as above |
-| dnl bench of the whole circuit, worst of 20 samples, tt | INL 0.145 LSB, DNL 0.132 LSB | `signoff sim signoff/odisweep.toml dnl --corner tt` |
-| Layout fault (B0 and B1 letters swapped) | caught by LVS | `signoff run signoff/dynamic_dac_array.toml` |
+| DRC, kit KLayout deck | 0 errors | `signoff run -j 2 signoff/dynamic_dac_array.toml` |
+| LVS | 300 devices and 13 ports match | same |
+| Wiring capacitance (dynamic_dac_array.wiring_fF) | 371 fF | same |
+| Area (dynamic_dac_array.area_um2) | 2894 um2 | same |
+| array_dnl, worst of 20 samples, tt | 0.127 LSB (INL 0.129 LSB) | same |
+| array_dnl, worst of 20 samples, ss_cold | 0.148 LSB (INL 0.155 LSB) | `signoff sim signoff/dynamic_dac_array.toml array --corner ss_cold --samples 20` |
+| array_dnl, worst of 20 samples, ff_hot | 0.108 LSB (INL 0.105 LSB) | same with `--corner ff_hot` |
+| Full scale over the 20 samples | 69.6 to 74.6 uA (tt), 62.1 to 67.2 uA (ss_cold), 78.1 to 82.8 uA (ff_hot) | as above |
+| Layout fault (B0 and B1 letters swapped) | caught by LVS (B0 one unit drain too many, B1 one too few) | `signoff run -j 2 signoff/dynamic_dac_array.toml` |
+
+With the 0.8u/8u tile the same runs read 0.132, 0.155 and 0.111 LSB at tt, ss_cold and
+ff_hot. The dnl bench of the whole circuit (INL 0.145 LSB, DNL 0.132 LSB at tt with the
+0.8u/8u tile) has not been rerun with the split units.
 
 Summed over the capacitors of each net in the extracted netlist, the T segment outputs carry
-24 to 34 fF, B2 21 fF, B1 9 fF and B0 4 fF (the schematic estimates were 10 fF and 3 fF),
-and VBN and VCN carry 299 fF and 160 fF.
+22 to 27 fF, B2 15 fF, B1 7 fF and B0 4 fF (the schematic estimates were 10 fF and 3 fF),
+and VBN and VCN carry 163 fF and 99 fF. The largest coupling between two outputs is 4.6 fF
+(T4 to T6), and B0 to B1 is 0.3 fF.
+
+## Compliance
+
+The dynamic DAC block bench (bench/blocks/dac_block.sp, extracted array, schematic reference
+mirror) reads the lowest OUT voltage at which code 63 still gives 99.5% of its current at
+0.9 V. The split units lowered it by 2 to 3 mV at every corner. The mirror's split diode sets
+VBN so that each unit carries the same current as before, and VCN is unchanged.
+
+| Corner | out_low_v, 0.8u/8u | out_low_v, split | Full scale, 0.8u/8u | Full scale, split |
+|---|---|---|---|---|
+| tt | 0.338 V | 0.335 V | 72.23 uA | 72.12 uA |
+| ss_cold | 0.287 V | 0.284 V | 64.89 uA | 64.74 uA |
+| ff_hot | 0.407 V | 0.405 V | 80.49 uA | 80.41 uA |
+
+These come from `signoff sim signoff/odisweep.toml dac_block --corner CORNER` (nominal, no
+mismatch). ff_hot still misses the 0.35 V budget, as it did before, and stays open
+(doc/design_failures.md). VBN settled 9.5, 14.7 and 7.4 ns after the supply at tt, ss_cold and
+ff_hot (8.2, 24.4 and 6.7 ns before).
