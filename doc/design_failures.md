@@ -85,3 +85,37 @@ fh_error 10.4 MHz where it printed 2.1 MHz before (`signoff sim signoff/odisweep
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
 0.97. The unit tests caught it and the LSB is now computed in floating point.
+
+## Unit array layout
+
+**Extracted segment outputs settled too slowly.** The first drawn array gave every column ten
+Metal3 tracks at 0.55 um pitch and every segment a full-width Metal2 trunk at 0.6 um pitch.
+Extraction put 84 fF on T1 and 27 fF on B0, with 38 fF between T1 and T2 and 18 fF between B0
+and B1, where the schematic had estimated 10 fF and 3 fF. A segment node moves by about
+40 mV when it is steered between the dump and OUT, and the single B0 unit recharges its
+node with about 1 uA, so OUT was still creeping 3 ns after a code change. The array bench
+with 3 ns steps read a DNL of up to 0.83 LSB (2 of 20 samples over 0.5 LSB, `signoff sim
+signoff/dynamic_dac_array.toml array --corner tt`, extracted). Tracks are now drawn only
+for the segments that a column holds and spread across the tile, and each trunk is only as
+long as its segment needs, at 1 um pitch. That gives T1 34 fF and B0 4 fF, and the same
+bench read 0.189 LSB worst.
+
+**Three nanosecond code steps still read half-settled currents.** On one sample (extracted,
+tt) the DNL read 0.189 LSB with 3 ns steps, 0.090 LSB with 5 ns and 0.088 LSB with 10 ns, and
+the error sat at the major carries as a low reading followed by a high one. The array bench
+therefore holds each code for 5 ns and averages from 3.5 ns on. The dnl bench of the whole
+circuit keeps its 3 ns steps and read 0.132 LSB worst on the extracted array (`signoff sim
+signoff/odisweep.toml dnl --corner tt`, 20 samples).
+
+**The 0.8u/8u sources did not fit 60 by 60 um.** A 0.8u/8u source with its contacts is
+8.68 um long, more than the 6 um a tile that a ten-by-ten block allows, so the first array was
+95.2 by 52.7 um (`signoff run signoff/dynamic_dac_array.toml`, area_um2 5021, extracted). Every
+source is now two 0.8u/4u halves in series under one gate, stacked in a 5.2 by 5.2 um tile,
+and the segment trunks run over the top and bottom dummy rows instead of below the array. The
+cell is 55.2 by 52.4 um (area_um2 2894, wiring_fF 371 against 545, same command, extracted).
+The split unit carries about 10% less at the same VGS, so the reference mirror's diode and
+start-up detector are split the same way. array_dnl read 0.127, 0.148 and 0.108 LSB worst of
+20 samples at tt, ss_cold and ff_hot (`signoff sim signoff/dynamic_dac_array.toml array
+--corner CORNER --samples 20`, extracted), against 0.132, 0.155 and 0.111 LSB before. The
+compliance at code 63 moved by 2 to 3 mV, and ff_hot reads 0.405 V against 0.407 V (`signoff
+sim signoff/odisweep.toml dac_block --corner ff_hot`, extracted array), so it is still open.
