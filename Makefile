@@ -42,7 +42,7 @@ ring-corners: layout
 # Time-step and settling study at the corners, recorded in doc/time_step.md (outside CI,
 # about 70 minutes and 90 CPU-minutes with two runs at once)
 TIME_STEP := build/time_step
-time-step: rtl
+time-step: rtl layout
 	signoff sim -j 2 bench/time_step.toml time_step --corner tt,ss_cold,ff_hot --out $(TIME_STEP)/ring
 	signoff sim -j 1 bench/time_step.toml whole_step --corner tt --out $(TIME_STEP)/whole
 	signoff sim -j 2 bench/time_step.toml dds_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(TIME_STEP)/dds
