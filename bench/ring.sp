@@ -16,20 +16,26 @@ Cload out 0 50f
 .control
 op
 let supply = v(vdd)
-let high = supply - 0.12
+let high = supply - 0.10
 set points = ( 0.8 0.9 1.0 "$&high" "$&supply" )
 set index = 0
 foreach value $points
   alterparam vtop = $value
   reset
-  tran 1p 12n 0 3p
+  tran 1p 32n 0 3p
+
+  * two windows of twenty periods back to back, the later one counts
   meas tran t_first when v(xdut.n1)=$value/2 rise=6
-  meas tran t_last when v(xdut.n1)=$value/2 rise=16
-  let f_ghz = 10 / (t_last - t_first) / 1e9
-  meas tran i_avg avg i(vitop) from=t_first to=t_last
+  meas tran t_middle when v(xdut.n1)=$value/2 rise=26
+  meas tran t_last when v(xdut.n1)=$value/2 rise=46
+  let f_early = 20 / (t_middle - t_first)
+  let f_ghz = 20 / (t_last - t_middle) / 1e9
+  let drift_mhz = abs(f_ghz * 1e9 - f_early) / 1e6
+  meas tran i_avg avg i(vitop) from=t_middle to=t_last
   let i_ua = i_avg * 1e6
   echo "v_top_$index = $value"
   echo "f_ghz_$index = $&f_ghz"
+  echo "drift_mhz_$index = $&drift_mhz"
   echo "i_top_ua_$index = $&i_ua"
   let next = $index + 1
   set index = "$&next"
