@@ -69,3 +69,39 @@ d_cosim event. A maximum step of 50 ps or less fixed it, and the whole-circuit d
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
 0.97. The unit tests caught it and the LSB is now computed in floating point.
+
+## Static DAC bias
+
+**The diode bias loses 17 to 21% of the static current at low headroom.** In the first circuit
+the static units took their gates from a PMOS diode of 40 units in reference_mirror, fed with
+160 uA. The diode sits in saturation at VSD = VSG (about 0.55 V), while at ss the ring needs
+V_TOP within about 0.10 V of VDD for 4.32 GHz. There the units are in triode at the diode's
+VSG and give far less than IBIAS/40 each. The table is the static current in uA with TOP held
+by the bench at VDD less the headroom, from `signoff sim signoff/odisweep.toml static_bias
+--corner CORNER` on the schematic (bench/blocks/static_bias.sp as first committed, before the
+servo). The spread is (largest - smallest) / smallest from 0.10 to 0.40 V of headroom, against
+the 3% budget.
+
+| Corner | Code | 0.40 V | 0.30 V | 0.20 V | 0.15 V | 0.10 V | 0.05 V | Spread |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 343.8 | 336.1 | 324.8 | 314.9 | 290.4 | 207.4 | 18.4% |
+| tt | 32 | 466.0 | 455.7 | 440.3 | 426.9 | 393.7 | 281.1 | 18.4% |
+| tt | 63 | 584.4 | 571.5 | 552.2 | 535.4 | 493.7 | 352.6 | 18.4% |
+| ss_cold | 0 | 318.8 | 310.7 | 299.1 | 290.1 | 271.7 | 202.8 | 17.4% |
+| ss_cold | 32 | 432.2 | 421.2 | 405.5 | 393.3 | 368.2 | 275.0 | 17.4% |
+| ss_cold | 63 | 542.0 | 528.2 | 508.5 | 493.2 | 461.8 | 344.8 | 17.4% |
+| ss_hot | 0 | 337.1 | 330.5 | 319.9 | 309.0 | 279.3 | 191.9 | 20.7% |
+| ss_hot | 32 | 456.9 | 447.9 | 433.7 | 418.8 | 378.6 | 260.1 | 20.7% |
+| ss_hot | 63 | 573.0 | 561.8 | 543.8 | 525.2 | 474.8 | 326.2 | 20.7% |
+| ff_cold | 0 | 353.8 | 345.0 | 332.3 | 322.3 | 301.0 | 223.0 | 17.5% |
+| ff_cold | 32 | 479.7 | 467.7 | 450.4 | 436.8 | 408.1 | 302.2 | 17.5% |
+| ff_cold | 63 | 601.5 | 586.5 | 564.9 | 547.8 | 511.8 | 379.0 | 17.5% |
+| ff_hot | 0 | 368.2 | 361.0 | 349.6 | 337.5 | 304.8 | 209.2 | 20.8% |
+| ff_hot | 32 | 499.2 | 489.5 | 474.0 | 457.7 | 413.3 | 283.6 | 20.8% |
+| ff_hot | 63 | 626.3 | 614.1 | 594.6 | 574.1 | 518.5 | 355.8 | 20.8% |
+
+At ss_cold, code 63 gives 462 uA at 0.10 V where the ring needs about 550 uA, which is why
+the static search ended at code 63 with 3.93 GHz. Even at 0.40 V the units carry only 3.5
+(ss_cold) to 4.1 uA (ff_hot), because the diode sets 4 uA at its own VSD and the units lose
+current to channel-length modulation below it. Wider units do not help enough, so the fix is
+a servo that holds a replica's drain at V_TOP.
