@@ -3,10 +3,10 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TEST_EN TEST OUT
 
 * bias
-XREFERENCE VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VBN VCN reference_mirror
+XREFERENCE VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS VBN VCN reference_mirror
 
 * static current into the top node
-XSTATIC VDD VSS VBP STATIC0 STATIC1 STATIC2 STATIC3 STATIC4 STATIC5 TOP static_dac
+XSTATIC VDD VSS IBIAS STATIC0 STATIC1 STATIC2 STATIC3 STATIC4 STATIC5 TOP static_dac
 
 * sub-carrier code drivers on VDD
 XDRIVE0 CODEB0 CODE0 VDD VSS sg13g2_buf_2
@@ -26,7 +26,7 @@ XRING VDD VSS TOP OUT ring_dco
 * estimated wiring
 XCWTOP TOP VSS cparasitic c=20f
 XCWDYN DYN VSS cparasitic c=10f
-XCWBP VBP VSS cparasitic c=20f
+XCWIBIAS IBIAS VSS cparasitic c=20f
 XCWBN VBN VSS cparasitic c=20f
 XCWCN VCN VSS cparasitic c=20f
 .ends odisweep

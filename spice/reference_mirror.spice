@@ -1,18 +1,22 @@
-* reference_mirror: IREF input, VBP for the static DAC, trimmed VBN and VCN for the dynamic DAC
-.subckt reference_mirror VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VBN VCN
+* reference_mirror: IREF input, IBIAS for the static DAC servo, trimmed VBN and VCN for the dynamic DAC
+.subckt reference_mirror VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS VBN VCN
 
-* input diode and 1:8 copy
+* input diode and cascoded copies
 * The input diode has no cascode of its own, so IREF sits at one VGS (about 0.5 V) and the
-* pin settles on the reference current alone, before VDD is up. The copy is cascoded from a resistor branch that
-* puts its VDS close to the input VGS.
+* pin settles on the reference current alone, before VDD is up. The copies are cascoded from a resistor branch that
+* puts their VDS close to the input VGS.
 XMIN IREF IREF VSS VSS sg13_lv_nmos w=2u l=1u                 $ input unit, 20 uA near 0.5 V
-XMCOPY XCOPY IREF VSS VSS sg13_lv_nmos w=16u l=1u ng=8        $ eight input units, 160 uA
-XMCOPYC VBP VCASN XCOPY VSS sg13_lv_nmos w=32u l=0.5u ng=8    $ cascode, 20 uA a finger like the input
-XRCAS VDD VCASN VSS rhigh w=0.5u l=24u                        $ about 70 kohm, 5 uA into the bias diode
-XMCASD VCASN VCASN VSS VSS sg13_lv_nmos w=0.4u l=8u           $ long narrow diode puts VCASN near 0.9 V
+XRCAS VDD VCASN VSS rhigh w=0.5u l=7u                         $ about 20 kohm, 18 uA so VCASN shrugs off the IBIAS node's swing
+XMCASD VCASN VCASN VSS VSS sg13_lv_nmos w=1.2u l=8u ng=3      $ three long narrow fingers put VCASN near 0.9 V
 
-* VBP diode
-XMVBP VBP VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=40        $ exactly 40 static DAC units (4u/0.5u), 4 uA each
+* 1:8 copy sunk from the static DAC servo
+XMCOPY XCOPY IREF VSS VSS sg13_lv_nmos w=16u l=1u ng=8        $ eight input units, 160 uA
+XMCOPYC IBIAS VCASN XCOPY VSS sg13_lv_nmos w=16u l=0.5u ng=4  $ cascode, 40 uA a finger, light on the servo's sense node
+
+* 1:2 copy into the dynamic reference's own VBP diode
+XMCOPYD YCOPY IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=2        $ two input units, 40 uA
+XMCOPYDC VBP VCASN YCOPY VSS sg13_lv_nmos w=8u l=0.5u ng=2    $ cascode, 20 uA a finger like the input
+XMVBP VBP VBP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10         $ ten static DAC units (4u/0.5u), 4 uA each
 
 * dynamic reference, base of 26 legs plus binary trim
 XMBASE VBN VBP VDD VDD sg13_lv_pmos w=27.3u l=0.5u ng=26      $ 26 legs of 1.05u/0.5u, one array unit current each
@@ -42,7 +46,7 @@ XMKICKN KICKB KICK VSS VSS sg13_lv_nmos w=0.36u l=0.13u       $ inverter, minimu
 XMKICK VBN KICKB VDD VDD sg13_lv_pmos w=2u l=0.5u             $ a few hundred uA into the array gates
 
 * wire loads
-XCVBP VBP VSS cparasitic c=50f
+XCVBP VBP VSS cparasitic c=10f
 XCVBN VBN VSS cparasitic c=10f
 XCVCN VCN VSS cparasitic c=10f
 .ends reference_mirror

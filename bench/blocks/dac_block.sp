@@ -72,26 +72,32 @@ Vtop top_src 0 0.9
 Rtop top_src top_meter 50
 Vtop_meter top_meter top 0
 
-* static DAC gate load on VBP, all 153 units on, on its own supply so that it stays out of the power figure
+* IBIAS sunk from the static DAC's servo, code 32, its top node at 0.9 V through 50 ohm, on
+* its own supply so that the servo stays out of the power figure
 Vdd_static vdd_static 0 dc {vdd} pwl(0 0 10n {vdd})
-XMSTATIC top_src vbp vdd_static vdd_static sg13_lv_pmos w=4u l=0.5u m=153
+Vstatic_top static_top_src 0 0.9
+Rstatic_top static_top_src static_top 50
+Rstatic_low 0 static_low 1k
+Rstatic_high vdd_static static_high 1k
+Xstatic vdd_static 0 ibias static_low static_low static_low static_low static_low static_high static_top static_dac
+XCWIBIAS ibias 0 cparasitic c=20f
 
 * blocks
-Xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 vbp vbn vcn reference_mirror
+Xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 ibias vbn vcn reference_mirror
 Xdac vdd 0 vbn vcn code0 code1 code2 code3 code4 code5 out dynamic_dac
 Xmux vdd 0 test_en out top test test_mux
 
 .control
 set num_threads=1
-save v(vdd) v(vbp) v(vbn) v(vcn) v(out) v(test) i(vmeter) i(vtop_meter) i(vdd)
+save v(vdd) v(xref.vbp) v(vbn) v(vcn) v(out) v(test) i(vmeter) i(vtop_meter) i(vdd)
 tran 20p 458n 0 50p
 
 * bias settling, final values taken just before the staircase
 let t90 = 9n
-meas tran vbp_final avg v(vbp) from=180n to=195n
+meas tran vbp_final avg v(xref.vbp) from=180n to=195n
 meas tran vbn_final avg v(vbn) from=180n to=195n
 meas tran vcn_final avg v(vcn) from=180n to=195n
-let err_vbp = abs(v(vbp) - vbp_final) / vbp_final
+let err_vbp = abs(v(xref.vbp) - vbp_final) / vbp_final
 let err_vbn = abs(v(vbn) - vbn_final) / vbn_final
 let err_vcn = abs(v(vcn) - vcn_final) / vcn_final
 meas tran t_vbp when err_vbp=0.01 fall=last from=0 to=195n
