@@ -42,12 +42,12 @@ XMDOFF DUMMY ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u           $ parks the dummy
 
 * Array gate servo. The follower holds the replica's drain at TOP through a cascode, and the
 * main stage drives VBPS until the replica current above IBIAS matches the reference current
-* in the sense diode. Every array unit then carries what a replica unit does, (IBIAS plus
-* about 26 uA of servo current) / 42, at any headroom.
+* in the sense diode. Every array unit then carries what a replica unit does, IBIAS plus about
+* 26 uA of servo current shared by 44 units (close to IBIAS/40), at any headroom.
 .subckt static_dac_servo VDD VSS IBIAS TOP VBPS DRIVE VCAS FOLLOW
 
 * replica and its cascode
-XMREP REPLICA VBPS VDD VDD sg13_lv_pmos w=168u l=0.5u ng=42   $ 42 array units as fingers, shared drains keep the node light
+XMREP REPLICA VBPS VDD VDD sg13_lv_pmos w=176u l=0.5u ng=44   $ 44 array units as fingers, shared drains keep the node light
 XMCAS IBIAS VCAS REPLICA REPLICA sg13_lv_pmos w=24u l=0.13u ng=4  $ own well, VSG low enough for the follower's sink at 0.40 V headroom
 
 * reference current

@@ -242,11 +242,13 @@ foreach code 0 32 63
       end
     end
 
-    * closed-loop time constant: the static current after a 2% IBIAS step, from the last
-    * times its error is above 1/e and above 1/e^3 of the step
+    * Closed-loop time constant: the static current after a 2% IBIAS step, from the last
+    * times its error is above 1/e and above 1/e^3 of the step. A failed measure leaves the
+    * starting value of 1 us, which shows as a failure.
     save i(varray_meter)
     tran 10p 25n 0 40p
     save all
+    let tau = 1000
     meas tran before avg i(varray_meter) from=1n to=2n
     meas tran after avg i(varray_meter) from=23n to=25n
     let error = abs(i(varray_meter) - after) / abs(after - before)
@@ -267,6 +269,7 @@ reset
 option method=trap
 save v(xstatic3.vbps) v(ramp_top) v(xring3.n1)
 tran 1p 84n 0 5p
+let bias_settle_ns = 1000
 meas tran vbps_final avg v(xstatic3.vbps) from=42n to=44n
 let vbps_error = abs(v(xstatic3.vbps) - vbps_final) / vbps_final
 meas tran vbps_settled when vbps_error=0.01 fall=last from=9n to=44n
@@ -284,6 +287,8 @@ foreach event 1 2
     set late = 82n
     set settled = 62n
   end
+  let top_error = 100
+  let top_move = 0
   meas tran soon_start when v(xring3.n1)=0.5 rise=1 from=$soon
   meas tran soon_stop when v(xring3.n1)=0.5 rise=5 from=$soon
   meas tran soon_top avg v(ramp_top) from=soon_start to=soon_stop

@@ -78,7 +78,7 @@ the static units took their gates from a PMOS diode of 40 units in reference_mir
 V_TOP within about 0.10 V of VDD for 4.32 GHz. There the units are in triode at the diode's
 VSG and give far less than IBIAS/40 each. The table is the static current in uA with TOP held
 by the bench at VDD less the headroom, from `signoff sim signoff/odisweep.toml static_bias
---corner CORNER` on the schematic (bench/blocks/static_bias.sp as first committed, before the
+--corner CORNER` on the schematic (bench/blocks/static_bias.sp of commit 3d17baa, before the
 servo). The spread is (largest - smallest) / smallest from 0.10 to 0.40 V of headroom, against
 the 3% budget.
 
@@ -105,3 +105,109 @@ the static search ended at code 63 with 3.93 GHz. Even at 0.40 V the units carry
 (ss_cold) to 4.1 uA (ff_hot), because the diode sets 4 uA at its own VSD and the units lose
 current to channel-length modulation below it. Wider units do not help enough, so the fix is
 a servo that holds a replica's drain at V_TOP.
+
+**The first servo latched.** The servo holds a replica's drain at TOP through a cascode and
+compares the replica current with IBIAS. In its first cut the main stage's pull-down was
+mirrored from a reference diode fed by two array units, so the pull-down grew as VBPS fell.
+The operating point at tt, code 0 and 0.20 V of headroom landed with VBPS at 0.11 V and 7.5 mA
+in the array, and ss_cold landed in the dead state. The reference diode is now fed by a kit
+resistor (rppd, about 95 kohm).
+
+**A sense resistor carried the IBIAS sink into the reference.** The replica current above
+IBIAS first flowed through 4 kohm into the reference diode. In the dead state the 160 uA sink
+pulled the reference node to 0.04 V through that resistor and the servo stayed off (ss_cold),
+and in the latched state it pulled it up (ff_hot). The excess current now flows into a sense
+diode of its own and is mirrored three times into VBPS, and the pull-down comes from the
+resistor-fed reference. The dead state cannot hold, because the pull-down then has nothing to
+balance it.
+
+**The follower's input pair ran in triode near VDD.** A symmetric OTA with an NMOS pair on
+TOP and the replica drain had only 0.08 to 0.12 V across the pair at ff_hot and ss_cold, and
+the replica drain sat 5 to 27 mV off TOP. The current then moved 6.1% from 0.10 to 0.40 V of
+headroom at ff_hot. A common-gate pair with PMOS sources on TOP and on the replica drain
+replaced it, which keeps both inputs near VDD without a level shift.
+
+**Loop bandwidth spread sixfold.** The servo's loop has a positive path: VBPS moves the array,
+the array moves TOP, and the replica drain follows TOP. At 0.10 V of headroom the replica's own
+output conductance turns that back into up to 60% of the negative path, so the crossover there
+is a third of the one at 0.40 V. VBPS also carried 2.6 pF at code 0 and 4 pF at code 63, and
+the units' gm rises 40% from hot to cold. With a mirror gain of 4 and no dummy gates the
+crossover at ss_hot ran from 75 MHz (code 63, 0.10 V) to 305 MHz (code 0, 0.40 V), and the
+phase margin fell to 3 degrees at the latter. The replica drain's 0.2 pF adds a second
+positive path: when the follower moves that node, its charging current passes the cascode and
+looks like replica current. While the two loops ran at similar speeds this left the follower
+with 15 degrees at the same point, against 61 degrees with the main loop held. We made VBPS's load independent of the code with dummy gates that take the place of
+the unit gates of every bit that is off, lowered the mirror gain to 3, shortened the PMOS
+mirror to 0.15 um, fed the follower from two array units so its speed follows the servoed
+unit current, and put 15 fF on its output. The margins below are from the bench.
+
+**The reference's cascode bias recovered slowly.** VCASN came from 70 kohm into a long
+diode. The IBIAS node swings with the servo and couples into VCASN through the copy's cascode,
+and VCASN took about 8 ns to recover, which left a tail in the static current after every
+disturbance and held the start-up at ss_hot to 25 ns. VCASN now comes from about 20 kohm into
+three fingers, and the IBIAS cascode is 16u/0.5u so that the copy still sees about 0.3 V.
+
+The servoed DAC gives the figures below, all from `signoff sim signoff/odisweep.toml
+static_bias --corner CORNER` on the schematic (bench/blocks/static_bias.sp and the blocks as
+committed with this note). The static current is in uA with TOP held by the bench. The
+replica's 44 units carry IBIAS plus about 26 uA of servo current, so a unit carries 3.8 uA
+(ss_cold) to 4.3 uA (ff) along with the corner's IBIAS.
+
+| Corner | Code | 0.40 V | 0.30 V | 0.20 V | 0.15 V | 0.10 V | 0.05 V | Spread |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 367.2 | 367.5 | 367.7 | 367.6 | 365.6 | 340.8 | 0.57% |
+| tt | 32 | 500.0 | 500.5 | 501.1 | 501.1 | 498.7 | 466.5 | 0.48% |
+| tt | 63 | 628.6 | 629.4 | 630.2 | 630.4 | 627.6 | 588.3 | 0.44% |
+| ss_cold | 0 | 340.8 | 340.6 | 341.0 | 341.4 | 342.3 | 333.8 | 0.56% |
+| ss_cold | 32 | 463.6 | 463.6 | 464.4 | 465.1 | 466.6 | 456.3 | 0.72% |
+| ss_cold | 63 | 582.6 | 582.8 | 584.0 | 584.9 | 587.0 | 575.0 | 0.80% |
+| ss_hot | 0 | 352.2 | 352.2 | 352.5 | 352.6 | 351.1 | 325.4 | 0.40% |
+| ss_hot | 32 | 479.2 | 479.5 | 480.1 | 480.4 | 478.8 | 445.6 | 0.32% |
+| ss_hot | 63 | 602.3 | 602.8 | 603.7 | 604.2 | 602.5 | 562.0 | 0.30% |
+| ff_cold | 0 | 386.2 | 386.5 | 386.7 | 386.6 | 384.5 | 360.1 | 0.57% |
+| ff_cold | 32 | 526.0 | 526.6 | 527.2 | 527.1 | 524.7 | 493.0 | 0.48% |
+| ff_cold | 63 | 661.5 | 662.4 | 663.2 | 663.3 | 660.4 | 621.8 | 0.44% |
+| ff_hot | 0 | 385.3 | 385.5 | 385.4 | 384.4 | 378.5 | 339.1 | 1.85% |
+| ff_hot | 32 | 524.8 | 525.2 | 525.3 | 524.1 | 516.5 | 464.8 | 1.71% |
+| ff_hot | 63 | 660.0 | 660.7 | 660.9 | 659.5 | 650.3 | 586.5 | 1.63% |
+
+The loop figures take the worst of codes 0, 32 and 63 at 0.10 and 0.40 V of headroom with a
+ring stand-in (500 ohm to a bench source, the ring's cap_cmim and 70 fF). The time constant is
+that of the static current after a 2% step of IBIAS. The TOP errors are from the real ring
+after a supply ramp, 5 ns after a 60 uA sink step at code 0 and after a static step from code
+0 to 63, against the value 18 ns after each step. The servo supply is everything the static
+DAC draws that does not reach TOP, the replica's IBIAS included, at code 0 and 0.20 V.
+
+| Corner | Phase margin | Follower margin | Time constant | Start-up | VBPS settled | TOP, sink step | TOP, static step | Servo supply |
+|---|---|---|---|---|---|---|---|---|
+| tt | 54.6 deg (c0, 0.40 V) | 66.3 deg | 3.03 ns (c63, 0.10 V) | ok | 11.7 ns | 0.085% | 1.70% | 368 uW |
+| ss_cold | 49.9 deg (c0, 0.40 V) | 67.9 deg | 4.70 ns (c63, 0.10 V) | ok | 18.7 ns | 0.112% | 10.16% | 302 uW |
+| ss_hot | 53.8 deg (c0, 0.40 V) | 72.1 deg | 4.20 ns (c63, 0.10 V) | ok | 16.5 ns | 0.212% | 8.89% | 314 uW |
+| ff_cold | 57.3 deg (c0, 0.40 V) | 62.5 deg | 2.24 ns (c63, 0.10 V) | ok | 7.8 ns | 0.022% | 0.89% | 437 uW |
+| ff_hot | 58.7 deg (c0, 0.40 V) | 62.6 deg | 2.60 ns (c63, 0.10 V) | ok | 6.8 ns | 0.069% | 0.03% | 436 uW |
+
+The main loop's crossover runs from 66 MHz (ss_hot, code 63, 0.10 V) to 280 MHz (ss_cold, code
+0, 0.40 V). The start-up operating points land at TOP = 0.57 to 0.63 V at code 0 with the
+static current within 5% of the table's.
+
+**Closed-loop time constant and TOP settling are open.** The budget asks for at most 1.5 ns
+and TOP within 0.1% 5 ns after a full-scale step. The time constant is 2.2 to 4.7 ns, worst at
+code 63 and 0.10 V of headroom, where the positive path is strongest. With the dummy gates a
+mirror gain of 3 already brought ss_cold to 46 degrees before the follower was slowed, so the
+margin at the fast points (cold, 0.40 V) sets the speed at the slow ones (hot, 0.10 V). After
+the sink step TOP is within 0.1% at tt and ff, and 0.11% (ss_cold) and 0.21% (ss_hot) off at ss. After a full-scale static
+step the unit gates that switch from VDD to VBPS kick VBPS up by about 55 mV (tt) and TOP is
+1.7 to 10% off at 5 ns at tt and ss. Calibration runs start from the operating point at
+their own code, so no calibration depends on a static step, but the budget is not met. A
+ring that is faster at a given V_TOP would give the DAC more headroom at ss, which weakens
+the positive path, and would help both.
+
+**Dynamic DAC compliance cannot reach 0.35 V by VCN alone.** dac_block reads out_low_v =
+0.288 V (ss_cold), 0.338 V (tt), 0.394 V (ss_hot) and 0.407 V (ff_hot). A scratch sweep of
+the VCN diode's width (1.2 to 2.6 um, ff_hot and ss_cold) put the lowest out_low_v at ff_hot
+at the present 1.6 um, and a long-channel diode tracked worse. The unit source (0.8u/8u at
+1.28 uA at ff_hot) has a saturation voltage of 0.295 V there, and the cascode needs about
+65 mV more, so a saturated unit cannot reach 0.35 V. Moving the source into triode with a
+lower VCN raises out_low_v instead (0.49 V with a 2.2 um diode), because the output current
+then follows OUT. A unit with a lower knee, for example a wider source, is the fix and belongs
+to the unit array. VCN is unchanged.
