@@ -190,6 +190,23 @@ The main loop's crossover runs from 66 MHz (ss_hot, code 63, 0.10 V) to 280 MHz 
 0, 0.40 V). The start-up operating points land at TOP = 0.57 to 0.63 V at code 0 with the
 static current within 5% of the table's.
 
+With the servo the static search reaches f_H at ss. `signoff sim signoff/odisweep.toml trim
+--corner CORNER` on the schematic, with its gear at 4 ps, found the codes below. At ff_hot the
+search measured code 12 at 0.8 MHz from f_H but ran out of its four runs before confirming it,
+because its start codes (24 and 40) were chosen for the first circuit. The first circuit's
+errors were 336 MHz (ss_cold) and 114 MHz (ss_hot).
+
+| Corner | Static code | f_H error | Span | Trim code | I_TOP | V_TOP |
+|---|---|---|---|---|---|---|
+| ss_cold | 52 | 6.1 MHz | 496.3 MHz | 27 | 541 uA | 1.035 V |
+| ss_hot | 44 | 1.3 MHz | 502.5 MHz | 27 | 526 uA | 1.026 V |
+| ff_hot | 12 (not confirmed) | 0.8 MHz | not reached | | | |
+
+Scratch runs of the whole circuit with trap at 3 ps (dynamic code 0, trim 16, frequency of
+one ring node at 13.7 ns) read f(static 63) = 4.515 GHz at ss_cold and 4.638 GHz at ss_hot,
+against at least 4.32 GHz, and f(static 0) = 3.685 GHz at ff_cold and 3.886 GHz at ff_hot,
+against at most 4.18 GHz.
+
 **Closed-loop time constant and TOP settling are open.** The budget asks for at most 1.5 ns
 and TOP within 0.1% 5 ns after a full-scale step. The time constant is 2.2 to 4.7 ns, worst at
 code 63 and 0.10 V of headroom, where the positive path is strongest. With the dummy gates a
@@ -203,7 +220,7 @@ ring that is faster at a given V_TOP would give the DAC more headroom at ss, whi
 the positive path, and would help both.
 
 **Dynamic DAC compliance cannot reach 0.35 V by VCN alone.** dac_block reads out_low_v =
-0.288 V (ss_cold), 0.338 V (tt), 0.394 V (ss_hot) and 0.407 V (ff_hot). A scratch sweep of
+0.288 V (ss_cold), 0.307 V (ff_cold), 0.339 V (tt), 0.394 V (ss_hot) and 0.407 V (ff_hot). A scratch sweep of
 the VCN diode's width (1.2 to 2.6 um, ff_hot and ss_cold) put the lowest out_low_v at ff_hot
 at the present 1.6 um, and a long-channel diode tracked worse. The unit source (0.8u/8u at
 1.28 uA at ff_hot) has a saturation voltage of 0.295 V there, and the cascode needs about
@@ -211,3 +228,21 @@ at the present 1.6 um, and a long-channel diode tracked worse. The unit source (
 lower VCN raises out_low_v instead (0.49 V with a 2.2 um diode), because the output current
 then follows OUT. A unit with a lower knee, for example a wider source, is the fix and belongs
 to the unit array. VCN is unchanged.
+
+**VBN settles later than in the first circuit.** dac_block reads VBN within 1% at 29.9 ns
+(tt), 31.8 ns (ss_cold), 17.3 ns (ss_hot), 33.9 ns (ff_cold) and 22.7 ns (ff_hot) after VDD
+reaches 90%, against 20 ns and 28.6 ns (tt, ss_cold) before. VBP now comes from its own small
+diode and is up within 1 ns at tt, so the legs charge VBN early. As the array sources turn on
+they pull their cascodes' sources down and, through the cascode gates, pull VCN down by about
+0.1 V. VCN recovers with its own time constant of about 8 ns, and VBN overshoots by about 2%
+meanwhile and then relaxes slowly on its 4 pF. The budget (35 ns at ss_cold and ff_hot) holds.
+A VCN branch of 48 uA instead of 32 uA gave 25.0 ns (tt) and 30.3 ns (ss_cold) in scratch
+runs, which was not worth its 19 uW.
+
+**The servo is over its share of the power target.** At tt the static DAC draws 368 uW that
+never reaches TOP (static_bias, servo_power_uw), of which the replica's IBIAS is about 180 uW
+and the servo's own branches (reference, sense, main stage, follower) about 190 uW. dac_block
+reads 248 uW for the references and the dump at code 0, now without the 160 uA VBP diode. The
+two come to about 0.62 mW against the 0.5 mW share, which puts the whole circuit near 2.0 mW
+against the 1.9 mW target (limit 2.4 mW). This is an estimate from the block benches, and the
+sweep bench's power row has not been rerun.
