@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep ring-corners time-step plot clean layout layout-plot
+.PHONY: all test unit signoff sweep ring-corners crossed-corners time-step plot clean layout layout-plot
 
 all: rtl
 
@@ -38,6 +38,16 @@ plot:
 ring-corners: layout
 	signoff sim $(CONFIG) ring --out build/ring
 	tclsh tcl/ring_table.tcl build/ring/spec/ring > doc/ring_corners.md
+
+# Each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
+# (outside CI)
+CROSSED := build/crossed
+crossed-corners: rtl layout
+	for bench in ring static_bias dac_block dds_block model_range; do \
+		signoff sim -j 4 bench/crossed_corners.toml $$bench --out $(CROSSED)/$$bench || exit 1; \
+	done
+	tclsh tcl/crossed_table.tcl $(CROSSED) > doc/crossed_corners.md.new
+	mv doc/crossed_corners.md.new doc/crossed_corners.md
 
 # Time-step and settling study at the corners, recorded in doc/time_step.md (outside CI,
 # about 70 minutes and 90 CPU-minutes with two runs at once)

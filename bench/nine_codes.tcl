@@ -12,17 +12,25 @@ set trim [dict get $calibration trim]
 # runs do. The test-pin steps give currents only, so they take one window after 2.5 ns,
 # which the DAC alone needs.
 set codes {7 14 21 28 35 42 49 56 63}
-set plan [concat [circuit::plan 0 0 {} {} 0] [circuit::plan $codes 0] \
+set plan [concat [circuit::plan 0 0 {} {} 0] [circuit::plan $codes 0 $circuit::step_settle] \
         [circuit::plan $codes 1 2.5e-9 1.3e-9 0]]
 set steps [circuit::ring_run nine_codes $static $trim $plan]
 set inCircuit [lrange $steps 1 9]
 set onPin [lrange $steps 10 end]
 
+set modelled [model::frequencies [dict get $calibration tables] \
+        [lmap code $codes {list $static $code $trim}]]
+
 set frequencies {}
 set worstError 0.0
+set modelError 0.0
 set lowest {}
-foreach circuitStep $inCircuit pinStep $onPin code $codes {
+foreach circuitStep $inCircuit pinStep $onPin code $codes model $modelled {
     set frequency [dict get $circuitStep frequency]
+    if {$model eq ""} {
+        error "nine_codes: the model has no answer at code $code"
+    }
+    set modelError [expr {max($modelError, abs($model - $frequency))}]
     set current [dict get $circuitStep i_dynamic]
     set pinCurrent [dict get $pinStep i_test]
     set error [expr {abs($pinCurrent - $current) / $current * 100}]
@@ -32,11 +40,12 @@ foreach circuitStep $inCircuit pinStep $onPin code $codes {
         set lowest $volts
     }
     lappend frequencies $frequency
-    puts [format "code %2d: f %.5f GHz, in circuit %.3f uA at %.4f V, test pin %.3f uA, error %.3f %%" \
-            $code [expr {$frequency / 1e9}] [expr {$current * 1e6}] $volts [expr {$pinCurrent * 1e6}] $error]
+    puts [format "code %2d: f %.5f GHz, model %.5f GHz, in circuit %.3f uA at %.4f V, test pin %.3f uA, error %.3f %%" \
+            $code [expr {$frequency / 1e9}] [expr {$model / 1e9}] [expr {$current * 1e6}] $volts [expr {$pinCurrent * 1e6}] $error]
 }
 set fit [linearity::line_deviation $codes $frequencies]
 
 puts [format "line_dev_mhz = %.3f" [expr {[dict get $fit deviation] / 1e6}]]
 puts [format "test_error_pct = %.4f" $worstError]
 puts [format "v_out_min_v = %.4f" $lowest]
+puts [format "model_error_mhz = %.3f" [expr {$modelError / 1e6}]]

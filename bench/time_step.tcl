@@ -4,8 +4,8 @@ source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 # V_TOP for about 4.25 GHz, interpolated in doc/ring_corners.md
 set volts {tt 0.937 ss_cold 1.033 ss_hot 1.024 ff_cold 0.858 ff_hot 0.822}
 
-# Static codes near f_H, from the trim bench (63 where the search clamps)
-set codes {tt 44 ss_cold 63 ss_hot 63 ff_cold 28 ff_hot 16}
+# Static codes near f_H with the servoed static DAC, from the trim bench
+set codes {tt 33 ss_cold 52 ss_hot 44 ff_cold 14 ff_hot 12}
 
 set options {base "reltol=1e-4" reltol3 "reltol=1e-3" klu "reltol=1e-4 klu"}
 

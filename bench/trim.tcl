@@ -1,7 +1,5 @@
-# Trim bench: static code and trim code found on transistors at one corner
+# Trim bench: static code and trim code chosen on the model and confirmed on transistors
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 
 set calibration [trim::calibrate]
 trim::report $calibration
-puts "static search: [dict get $calibration static_pairs]"
-puts "trim search: [dict get $calibration trim_pairs]"

@@ -44,7 +44,7 @@ run that now covers it, and says plainly where that cover is not complete yet.
        by the clock straddle the code change, so f(63) reads 39 MHz high and the
        slopes take a wrong sign.
      - false pass
-     - Reset released at 62.5 ns, code bits written beside OUT, windows 10 to 25 ns
+     - Reset released mid-period (37.5 ns), code bits written beside OUT, windows 10 to 25 ns
        after the measured code change, slopes split at the highest code, and a meter
        that fails on a change inside a window or a code without a full window.
      - tests/meter.test (steps and sweep_figures cases) and the sweep rows.
@@ -82,3 +82,108 @@ run that now covers it, and says plainly where that cover is not complete yet.
      - margin
      - I = I_nom (26 + T)/42.
      - span and span_error_stretch rows.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read block by block and its runs repeated at the five corners. The
+changed plan was read once more by a reviewer who had no part in it (F1 to F5). The
+findings and where each one is covered now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - ss_cold, static 63, dynamic DAC off: the diode-biased static units in triode at
+       0.10 V of headroom gave 462 uA where the ring needs about 550 uA, so f_H stopped at
+       3.93 GHz (ss_cold) and 4.15 GHz (ss_hot).
+     - blocks rows
+     - A servo inside static_dac holds the drain of a 44-unit replica at V_TOP, so every
+       unit carries IBIAS/44 at any headroom. The dynamic reference has its own VBP.
+     - bench/blocks/static_bias.sp (current against headroom at every corner,
+       bias_stability row) and the fh_reach, span and sweep_bottom rows at ss.
+   * - R11
+     - CI took 307 to 324 CPU-minutes, 54 to 59 minutes on 8 cores, before the drawn
+       array, the model and the faults.
+     - blocks landing
+     - Reset at 37.5 ns and the sweep stopped after its last window, bench time-outs from
+       measured times. The converged step and the drawn array took CI to 111 minutes, so
+       the trim is now model-first: the real-number model picks both codes and one or two
+       whole-circuit runs confirm them.
+     - CPU-time table in README.md, from the CI log.
+   * - R12
+     - Every calibration run waited 8 ns for a TOP tail that came from the static gates.
+     - margin
+     - The servo drives the array gates, with no capacitor on VBPS. Its closed-loop time
+       constant is 2.2 to 4.7 ns against the 1.5 ns budget, so the settle is measured,
+       not assumed (R16).
+     - static_bias bench (loop_time_constant_ns, top_error_pct_dynamic) and the settle
+       table in doc/time_step.md. The 1.5 ns budget is not met.
+   * - R13
+     - The drawn array would never have been checked: a listed parent hides its child,
+       and no kind analog configuration existed.
+     - blocks rows
+     - layout/dynamic_dac_array.py draws the leaf with the kit's PCells, its schematic
+       lost its wire loads, signoff/dynamic_dac_array.toml checks it, and
+       signoff/odisweep.toml simulates it extracted in every bench.
+     - drc, lvs, pex and array_dnl in signoff/dynamic_dac_array.toml, inl and dnl in
+       signoff/odisweep.toml, the layout fault.
+   * - R14
+     - ff_hot, code 63: the dynamic DAC's compliance read 0.41 V against 0.35 V.
+     - margin
+     - Not fixed. The unit source's own saturation voltage at ff_hot is about 0.30 V and
+       no VCN setting reaches 0.35 V. A wider source would need more area for the same
+       matching. In the circuit the DAC output sits at V_TOP less the mux drop, above
+       0.7 V at every corner, so no row depends on it.
+     - dac_block bench (out_low_v) at every corner, nine_codes (v_out_min_v).
+   * - R15
+     - Crossed corners (ff on the low supply, ss on the high supply, passives against
+       transistors) were never run.
+     - margin
+     - ``make crossed-corners`` runs each block's shortest bench at eight crossings,
+       outside CI.
+     - doc/crossed_corners.md.
+   * - R16
+     - The calibration window counted a ring still speeding up, so the trim read f_H
+       about 10 MHz low.
+     - false pass
+     - Every counted window is the second of two that must agree within 1 MHz, after a
+       settle taken from the longest measured at the five corners plus 2 ns. The sweep
+       prints its code-0 step against its own trim's f_H (f_top_vs_trim_mhz).
+     - tests/meter.test and tests/circuit.test, the settle table in doc/time_step.md,
+       every trim and nine-code run, f_top_vs_trim_mhz in the sweep bench.
+   * - F1
+     - A replica held at a fixed 0.10 V rises 19 to 24% by 0.40 V, so no base fits both
+       ss_cold and ff_hot.
+     - blocks rows
+     - The replica's drain follows V_TOP instead.
+     - static_bias bench (current_spread_pct) and fh_reach at every corner.
+   * - F2
+     - A 150 CPU-minute budget cannot hold the converged sweeps, trims and faults.
+     - blocks landing
+     - CI needs 8 cores. The README says what 2 cores would take.
+     - CPU-time table in README.md.
+   * - F3
+     - The ring bench ran at 1 ps and every whole-circuit deck at gear 4 ps, which reads
+       the ring about 10 MHz slow.
+     - false pass
+     - Trap at a 3 ps maximum step in every deck that holds the ring, within 1.7 MHz of
+       a quarter step at tt, ss_cold and ff_hot.
+     - doc/time_step.md (``make time-step``), doc/ring_corners.md.
+   * - F4
+     - A large capacitor on VBPS slows the start-up past the 35 ns bias budget.
+     - blocks rows
+     - No capacitor on VBPS; the loop sets its own speed.
+     - static_bias bench (bias_settle_ns), startup row.
+   * - F5
+     - A crossed-corner miss listed under a row key would make signoff ask for the row's
+       removal and fail the run.
+     - blocks landing
+     - Such a miss is listed under the key crossed_corners, with no colon.
+     - signoff/pending, doc/crossed_corners.md.

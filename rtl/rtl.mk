@@ -13,3 +13,12 @@ rtl: $(RTL_BUILD)/dds.vvp
 $(RTL_BUILD)/dds.vvp: $(RTL_DDS_SOURCES) rtl/rtl.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s subcarrier_dds_cosim -o $@ $(RTL_DDS_SOURCES)
+
+# Real-number model, asked by the trim routine and the nine-code bench
+MODEL_SOURCES = model/odisweep_model.sv model/model_query.sv
+
+rtl: $(RTL_BUILD)/model.vvp
+
+$(RTL_BUILD)/model.vvp: $(MODEL_SOURCES) rtl/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s model_query -o $@ $(MODEL_SOURCES)

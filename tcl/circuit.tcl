@@ -14,10 +14,11 @@ namespace eval circuit {
 
     # Calibration and nine-code steps: settling after the start or a code change, then two
     # windows back to back that must agree within the tolerance. Each step ends 0.2 ns
-    # after its last window, because bit skew can bring the next change forward. The
-    # settle is 2 ns over the longest that make time-step found (doc/time_step.md), and
+    # after its last window, because bit skew can bring the next change forward. Both
+    # settles are 2 ns over the longest that make time-step found (doc/time_step.md), and
     # must be measured again whenever the bias or the top node changes.
-    variable settle 16e-9
+    variable settle 19.25e-9
+    variable step_settle 15.5e-9
     variable length 3.8e-9
     variable tolerance 1e6
     variable guard 0.2e-9

@@ -1,67 +1,122 @@
-# Trim routine: static code for f_H with the dynamic DAC off, then the trim code for the span
+# Trim routine: static code for f_H with the dynamic DAC off, then the trim code for the span,
+# chosen on the model and confirmed on transistors
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] circuit.tcl]
-source [file join $circuit::here search.tcl]
+source [file join $circuit::here model.tcl]
 
 namespace eval trim {
     variable f_high 4.25e9
     variable span 500e6
     variable nominal 16
 
-    # Start codes of the two secant searches, picked near the codes that the first circuit
-    # found at the five corners. Its trims took 6 to 8 ring runs with these and with the
-    # search's default quarter points alike. Set them again once the servoed static DAC
-    # lands, from its codes at f_H over the corners, so that both start codes sit on the
-    # nearly linear part of its transfer around the answer.
-    variable static_start {24 40}
-    variable trim_start {12 22}
-    variable static_runs
-    variable trim_runs
-    array set static_runs {}
-    array set trim_runs {}
+    # Two confirmed settings are compared by their errors over the rows' limits
+    variable fh_limit 20e6
+    variable span_limit 25e6
 }
 
-proc trim::static_frequency {code} {
+# Index of the value nearest TARGET once OFFSET is added, skipping values that are {}
+proc trim::nearest {values target {offset 0.0}} {
+    set best {}
+    set distance Inf
+    set index 0
+    foreach value $values {
+        if {$value ne ""} {
+            set gap [expr {abs($value + $offset - $target)}]
+            if {$gap < $distance} {
+                set distance $gap
+                set best $index
+            }
+        }
+        incr index
+    }
+    if {$best eq ""} {
+        error "trim: the model has no answer for any code"
+    }
+    return $best
+}
+
+proc trim::model_highs {tables} {
     variable nominal
-    variable static_runs
-    set steps [circuit::ring_run static_$code $code $nominal [circuit::plan {0}]]
-    set static_runs($code) [lindex $steps 0]
-    return [dict get $static_runs($code) frequency]
+    set settings {}
+    for {set static 0} {$static < 64} {incr static} {
+        lappend settings [list $static 0 $nominal]
+    }
+    return [model::frequencies $tables $settings]
 }
 
-# Code 0 carries no dynamic current, so f(0) comes from the static search and each
-# trim run needs code 63 alone.
-proc trim::span_of {static code} {
-    variable static_runs
-    variable trim_runs
-    set steps [circuit::ring_run trim_$code $static $code [circuit::plan {63}]]
-    set trim_runs($code) [lindex $steps 0]
-    return [expr {[dict get $static_runs($static) frequency] - [dict get $trim_runs($code) frequency]}]
+# Model span at each trim code, {} where either end has no answer
+proc trim::model_spans {tables static} {
+    set settings {}
+    for {set trim 0} {$trim < 32} {incr trim} {
+        lappend settings [list $static 0 $trim] [list $static 63 $trim]
+    }
+    lmap {high low} [model::frequencies $tables $settings] {
+        if {$high eq "" || $low eq ""} {
+            string cat
+        } else {
+            expr {$high - $low}
+        }
+    }
 }
 
-# Both searches, four ring runs each at most
+# One whole-circuit run at codes 0 and 63. Code 0 carries no dynamic current, so it
+# gives f_H, and the code 63 step after it gives the span.
+proc trim::confirm {static trim} {
+    set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
+    lassign [circuit::ring_run trim_${static}_$trim $static $trim $plan] high low
+    return [dict create static $static trim $trim \
+            f_high [dict get $high frequency] \
+            span [expr {[dict get $high frequency] - [dict get $low frequency]}] \
+            i_top [expr {[dict get $high i_static] - [dict get $high i_dynamic]}] \
+            v_top [dict get $high v_top]]
+}
+
+proc trim::score {confirmed} {
+    variable f_high
+    variable span
+    variable fh_limit
+    variable span_limit
+    set highError [expr {abs([dict get $confirmed f_high] - $f_high) / $fh_limit}]
+    set spanError [expr {abs([dict get $confirmed span] - $span) / $span_limit}]
+    return [expr {max($highError, $spanError)}]
+}
+
+# Model-first trim. The model picks both codes, one run confirms them on transistors, and
+# where the measured errors, taken as offsets on the model, point to other codes a second
+# run confirms those. The better of the confirmed settings is kept.
 proc trim::calibrate {} {
     variable f_high
     variable span
-    variable static_runs
-    variable trim_runs
-    variable static_start
-    variable trim_start
+    set tables [model::tables]
 
-    set high [search::secant trim::static_frequency $f_high 0 63 $static_start 4]
-    set static [dict get $high code]
-    set spread [search::secant [list trim::span_of $static] $span 0 31 $trim_start 4]
-    set trim [dict get $spread code]
+    set highs [model_highs $tables]
+    set static [nearest $highs $f_high]
+    set spans [model_spans $tables $static]
+    set trim [nearest $spans $span]
+    set model [dict create static $static trim $trim \
+            f_high [lindex $highs $static] span [lindex $spans $trim]]
 
-    set top $static_runs($static)
-    return [dict create static $static trim $trim \
-            f_high [dict get $high value] span [dict get $spread value] \
-            static_clamped [dict get $high clamped] trim_clamped [dict get $spread clamped] \
-            i_top [expr {[dict get $top i_static] - [dict get $top i_dynamic]}] \
-            v_top [dict get $top v_top] \
-            runs [expr {[dict get $high runs] + [dict get $spread runs]}] \
-            static_pairs [dict get $high pairs] trim_pairs [dict get $spread pairs]]
+    set first [confirm $static $trim]
+    set chosen $first
+    set runs 1
+    set highOffset [expr {[dict get $first f_high] - [lindex $highs $static]}]
+    set spanOffset [expr {[dict get $first span] - [lindex $spans $trim]}]
+    set nextStatic [nearest $highs $f_high $highOffset]
+    set nextTrim [nearest [model_spans $tables $nextStatic] $span $spanOffset]
+    if {$nextStatic != $static || $nextTrim != $trim} {
+        set second [confirm $nextStatic $nextTrim]
+        incr runs
+        if {[score $second] <= [score $first]} {
+            set chosen $second
+        }
+    }
+    dict set chosen runs $runs
+    dict set chosen model $model
+    dict set chosen tables $tables
+    dict set chosen high_offset $highOffset
+    dict set chosen span_offset $spanOffset
+    return $chosen
 }
 
 proc trim::report {calibration} {
@@ -75,5 +130,9 @@ proc trim::report {calibration} {
         puts [format "i_top_ua = %.2f" [expr {$i_top * 1e6}]]
         puts [format "v_top_v = %.4f" $v_top]
         puts "ring_runs = $runs"
+        puts "model_static_code = [dict get $model static]"
+        puts "model_trim_code = [dict get $model trim]"
+        puts [format "model_fh_offset_mhz = %.3f" [expr {$high_offset / 1e6}]]
+        puts [format "model_span_offset_mhz = %.3f" [expr {$span_offset / 1e6}]]
     }
 }

@@ -109,7 +109,7 @@ Idynamic3 ramp_top 0 pwl(0 0 44n 0 44.05n 60u)
 set num_threads=1
 op
 let supply = v(vdd)
-let top_start = supply - 0.40
+let top_start = supply - 0.60
 let top_stop = supply - 0.049
 set top_start = "$&top_start"
 set top_stop = "$&top_stop"
@@ -131,21 +131,22 @@ foreach code 0 32 63
     let bit = bit + 1
   end
 
-  * headroom 0.40 V down to 0.05 V in 50 mV steps, point k at 400 - 50 k mV
+  * headroom 0.60 V down to 0.05 V in 50 mV steps, point k at 600 - 50 k mV. The budget
+  * holds from 0.10 to 0.40 V, and the wider points serve the crossed-corner estimates.
   dc vtop $top_start $top_stop 0.05
   let current_ua = i(vtop_meter) * 1e6
-  foreach point 0 2 4 5 6 7
+  foreach point 0 2 4 6 8 9 10 11
     let value = current_ua[$point]
-    let mv = 400 - 50 * $point
+    let mv = 600 - 50 * $point
     echo "i_static_ua_c{$code}_h$&mv = $&value"
   end
-  let window = current_ua[0,6]
+  let window = current_ua[4,10]
   let spread = (vecmax(window) - vecmin(window)) / vecmin(window) * 100
   echo "spread_pct_c$code = $&spread"
   if spread > $spread_worst
     set spread_worst = "$&spread"
   end
-  let saturated = current_ua[0]
+  let saturated = current_ua[4]
   set saturated = "$&saturated"
 
   * start-up from the dead state, and the servo's own supply current at 0.20 V of headroom
@@ -268,6 +269,7 @@ alterparam ramp=1
 reset
 option method=trap
 save v(xstatic3.vbps) v(ramp_top) v(xring3.n1)
+* Voltages only, so a coarser step than the ring decks serves here
 tran 1p 84n 0 5p
 let bias_settle_ns = 1000
 meas tran vbps_final avg v(xstatic3.vbps) from=42n to=44n

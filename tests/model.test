@@ -1,0 +1,167 @@
+# Real-number model and model-first trim tests
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl trim.tcl]
+
+set scratch [file join [temporaryDirectory] model_tables]
+
+# Linear tables with a known solution: static (100 + 5 s) uA, dynamic d uA at the
+# nominal trim scaled by (26 + T) / 42, ring 1 mA/V above 0.5 V and f = 10 GHz/V times V.
+proc linear_tables {folder {ringHigh 1.2}} {
+    file delete -force $folder
+    file mkdir $folder
+    set volts [model::grid 0.5 1.2 0.05]
+    set static [lmap code [model::Range 64] {lrepeat [llength $volts] [expr {(100 + 5 * $code) * 1e-6}]}]
+    set dynamic [lmap code [model::Range 64] {lrepeat [llength $volts] [expr {$code * 1e-6}]}]
+    set trims [lmap trim [model::Range 32] {lrepeat [llength $volts] [expr {63e-6 * (26 + $trim) / 42.0}]}]
+    model::write_table [file join $folder static.tab] $volts $static
+    model::write_table [file join $folder dynamic_code.tab] $volts $dynamic
+    model::write_table [file join $folder dynamic_trim.tab] $volts $trims
+    set ring [model::grid 0.5 $ringHigh 0.1]
+    model::write_table [file join $folder ring.tab] $ring \
+            [list [lmap volt $ring {expr {1e-3 * ($volt - 0.5)}}] [lmap volt $ring {expr {1e10 * $volt}}]]
+    return $folder
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test model-1.1 {static alone, dynamic DAC off} -body {
+    lassign [lindex [model::ask [linear_tables $scratch] {{20 0 16}}] 0] volts frequency
+    list [near $volts 0.7 1e-5] [near $frequency 7e9 1e5]
+} -result {1 1}
+
+test model-1.2 {dynamic full scale at the nominal trim} -body {
+    lassign [lindex [model::ask [linear_tables $scratch] {{63 63 16}}] 0] volts frequency
+    list [near $volts 0.852 1e-5] [near $frequency 8.52e9 1e5]
+} -result {1 1}
+
+test model-1.3 {trim scales the dynamic current, both directions} -body {
+    set answers [model::ask [linear_tables $scratch] {{63 63 5} {63 21 31}}]
+    list [near [lindex $answers 0 0] 0.8685 1e-5] [near [lindex $answers 1 0] 0.8865 1e-5]
+} -result {1 1}
+
+test model-1.4 {more dynamic current means a lower frequency} -body {
+    set answers [model::frequencies [linear_tables $scratch] {{40 7 16} {40 56 16}}]
+    expr {[lindex $answers 0] > [lindex $answers 1]}
+} -result 1
+
+test model-1.5 {answer beyond the ring table is empty, the others stay} -body {
+    model::frequencies [linear_tables $scratch 0.9] {{63 0 16} {20 0 16}}
+} -match regexp -result {^\{\} 7\.0+e\+0?9$}
+
+test model-2.1 {missing table fails} -body {
+    set folder [linear_tables $scratch]
+    file delete [file join $folder ring.tab]
+    model::ask $folder {{20 0 16}}
+} -returnCodes error -match glob -result {model: vvp failed*cannot open*ring.tab*}
+
+test model-2.2 {short table fails} -body {
+    set folder [linear_tables $scratch]
+    set path [file join $folder static.tab]
+    set text [circuit::read_file $path]
+    circuit::write_file $path [string range $text 0 end-400]
+    model::ask $folder {{20 0 16}}
+} -returnCodes error -match glob -result {model: vvp failed*short*}
+
+test model-2.3 {voltages that do not rise fail} -body {
+    set folder [linear_tables $scratch]
+    model::write_table [file join $folder ring.tab] {0.5 0.7 0.6} {{0 1e-4 2e-4} {1e9 2e9 3e9}}
+    model::ask $folder {{20 0 16}}
+} -returnCodes error -match glob -result {model: vvp failed*do not rise*}
+
+test model-2.4 {garbled query fails} -body {
+    model::ask [linear_tables $scratch] {{20 x 16}}
+} -returnCodes error -match glob -result {model: vvp failed*not three codes*}
+
+test model-2.5 {code out of range fails} -body {
+    model::ask [linear_tables $scratch] {{64 0 16}}
+} -returnCodes error -match glob -result {model: vvp failed*out of range*}
+
+test superpose-1.1 {bits add on code 0} -body {
+    # code 0 at 1 and 2, bit 0 adds 10, bit 1 adds 100
+    model::superpose {1 2} {{11 12} {101 102}} 4 1
+} -result {{1 2} {11 12} {101 102} {111 112}}
+
+test superpose-1.2 {sign turns a source reading into a current} -body {
+    model::superpose {-1} {{-3}} 2 -1
+} -result {1 3}
+
+test sweep-1.1 {two columns read} -body {
+    set path [file join [temporaryDirectory] sweep.dat]
+    circuit::write_file $path " 6.6e-01 -3.1e-04\n 6.8e-01 -3.2e-04\n"
+    model::read_sweep $path
+} -result {{6.6e-01 6.8e-01} {-3.1e-04 -3.2e-04}}
+
+test sweep-1.2 {garbled line fails} -body {
+    set path [file join [temporaryDirectory] sweep.dat]
+    circuit::write_file $path " 6.6e-01 -3.1e-04\n 6.8e-01 nan\n"
+    model::read_sweep $path
+} -returnCodes error -match glob -result {model: *not two numbers*}
+
+test sweep-1.3 {missing file fails} -body {
+    model::read_sweep [file join [temporaryDirectory] no_such_sweep.dat]
+} -returnCodes error -match glob -result {model: sweep file * is missing}
+
+test nearest-1.1 {nearest either way round} -body {
+    list [trim::nearest {10 30} 12] [trim::nearest {30 10} 12]
+} -result {0 1}
+
+test nearest-1.2 {offset moves the choice} -body {
+    list [trim::nearest {10 20 30 40} 25] [trim::nearest {10 20 30 40} 25 -11]
+} -result {1 3}
+
+test nearest-1.3 {codes without an answer are skipped} -body {
+    trim::nearest {{} {} 40 50} 10
+} -result 2
+
+test nearest-1.4 {no answer at all fails} -body {
+    trim::nearest {{} {}} 10
+} -returnCodes error -match glob -result {trim: the model has no answer*}
+
+test score-1.1 {larger of the two errors over their limits} -body {
+    list [trim::score {f_high 4.26e9 span 505e6}] [trim::score {f_high 4.252e9 span 475e6}]
+} -result {0.5 1.0}
+
+# Model-first trim against a stand-in: the model puts f_H at 4.0 GHz + 10 MHz a static
+# code and the span at 400 MHz + 10 MHz a trim code, and the transistors differ by OFFSETS.
+proc stand_in {highOffset spanOffset} {
+    set ::confirmed {}
+    proc ::model::tables {} {return stand_in}
+    proc ::trim::model_highs {tables} {
+        lmap code [model::Range 64] {expr {4.0e9 + 10e6 * $code}}
+    }
+    proc ::trim::model_spans {tables static} {
+        lmap code [model::Range 32] {expr {400e6 + 10e6 * $code}}
+    }
+    proc ::trim::confirm {static trim} [string map [list HIGH $highOffset SPAN $spanOffset] {
+        lappend ::confirmed [list $static $trim]
+        dict create static $static trim $trim f_high [expr {4.0e9 + 10e6 * $static + HIGH}] \
+                span [expr {400e6 + 10e6 * $trim + SPAN}] i_top 5e-4 v_top 0.9
+    }]
+}
+
+test calibrate-1.1 {model right, one run} -body {
+    stand_in 0 0
+    set result [trim::calibrate]
+    list $::confirmed [dict get $result runs] [dict get $result static] [dict get $result trim]
+} -result {{{25 10}} 1 25 10}
+
+test calibrate-1.2 {model 31 MHz low and 22 MHz wide, a second run corrects both} -body {
+    stand_in 31e6 -22e6
+    set result [trim::calibrate]
+    list $::confirmed [dict get $result runs] [dict get $result static] [dict get $result trim]
+} -result {{{25 10} {22 12}} 2 22 12}
+
+test calibrate-1.3 {offsets of the other sign} -body {
+    stand_in -29e6 19e6
+    set result [trim::calibrate]
+    list $::confirmed [dict get $result static] [dict get $result trim]
+} -result {{{25 10} {28 8}} 28 8}
+
+file delete -force $scratch [file join [temporaryDirectory] sweep.dat]
+cleanupTests

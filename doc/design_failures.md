@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix.
+Each entry is a failure met while the circuit was designed, with its cause and the fix.
 The figures come from scratch runs on the schematic made while designing, which are not kept
 and not part of CI, unless a bench is named.
 
@@ -27,8 +27,9 @@ oscillated on its own at a third of the ring frequency.
 3.93 and 4.15 GHz. The ring needs V_TOP near 1.03 V for 4.25 GHz there (doc/ring_corners.md),
 and the static units at 4u/0.5u lose current as the headroom falls toward 0.1 V. Wider units
 gain only about 4% at that headroom in a DC run of the static array alone, so the fix must
-also make the ring faster at a given V_TOP. This is the first risk of the plan and is left
-open for the corner work, with the figures in signoff/pending.
+also make the ring faster at a given V_TOP. This was the first risk of the plan. The static
+DAC is now biased by a servo (below), and the trim finds f_H at ss_cold and ss_hot without
+touching the ring.
 
 **Slow settling of the top node.** After a start or a code step, V_TOP crept with a time
 constant of about 2 ns, where the decoupling alone gives under 1 ns. Runs with the static DAC
@@ -36,8 +37,12 @@ replaced by an ideal source settled in 5 ns, which placed the tail in the static
 TOP couples through the gate-drain capacitance of the static units onto their gates, and the
 bit gates recovered only through one minimum gate switch each. The switch to VBP is now one
 device a unit, which halved the remaining error 8 ns after a step. About 0.15 mV is still left
-8 ns after a start, because VBP itself recovers through the reference mirror. The benches
-therefore allow 8 ns of settling in calibration runs and 10 ns in the sweep.
+8 ns after a start, because VBP itself recovers through the reference mirror. The first
+benches therefore allowed 8 ns of settling in calibration runs, which later proved too short
+(see Logic and benches). With the servo the array gates are driven by the loop, and the
+settle is measured at every corner instead (doc/time_step.md). The loop is slowest at ss,
+where calibration runs need 17.25 ns from the operating point, so every counted window now
+waits 19.25 ns.
 
 ## Dynamic DAC and reference
 
@@ -55,8 +60,10 @@ PMOS) now charges VBN and is off in steady state. VBN settles 20 ns after the su
 **Compliance read 0.43 V, then 0.41 V at ff_hot.** The unit source sits just past its knee
 only when VCN tracks the cascode, and the VCN diode does not track it with temperature. VCN
 was set for a unit VDS of about 0.29 V, which gives 0.34 V at tt and 0.29 V at ss_cold, and
-ff_hot still reads 0.407 V against the 0.35 V budget. This is open. In the circuit the DAC
-output sits near V_TOP, above 0.8 V at every corner, so no row depends on it yet.
+ff_hot still reads 0.407 V against the 0.35 V budget. VCN alone cannot fix it (see the
+servo section below), and the split 0.8u/4u source of the drawn array reads 0.405 V, so this
+is open. In the circuit the DAC output sits near V_TOP, above 0.7 V at every corner, so no row
+depends on it.
 
 **Mux drop of 48 mV.** The PMOS of each transmission gate was widened from 8u to 16u, and the
 drop at full scale is now 25 mV.
@@ -81,6 +88,18 @@ windows back to back differ by more than 1 MHz. With it, the tt trim bench reads
 4.2614 GHz, where the old window read 4.2479 GHz, so the search now ends at static 43 with
 fh_error 10.4 MHz where it printed 2.1 MHz before (`signoff sim signoff/odisweep.toml trim
 --corner tt`, schematic).
+
+**CI ran 111 minutes.** With trap at 3 ps, the settled windows and the drawn array, the CI
+of the servoed circuit took 6697 s on 8 cores and 745 CPU-minutes, past the 100 minutes that
+the plan allows. The trim routine cost about two thirds of it: a secant search on transistors
+of six to eight whole-circuit runs of 27 ns, run by three benches at five corners. The trim is
+now model-first. The bench builds the real-number model from block runs at its own corner (DC
+sweeps of both DACs and the forced ring, about 2 CPU-minutes), the model picks the static and
+trim codes, and one whole-circuit run of codes 0 and 63 confirms them. A second run follows
+only where the measured errors, taken as offsets on the model, point to other codes. At tt
+the model chose static 30 and trim 18, the codes of the old search, and was 1.9 MHz off in
+f_H and 0.6 MHz in span, so the trim bench took one run and 7.7 CPU-minutes where it took
+about 32 (`signoff sim signoff/odisweep.toml trim --corner tt`, extracted array).
 
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
