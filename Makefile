@@ -16,8 +16,8 @@ test: rtl unit signoff
 unit:
 	tclsh tests/all.tcl
 
-# One job for each bench run (35), so the sweep runs start at once; the other benches run
-# under nice and yield to them
+# One job for each bench run (35), so every run starts at once and the cores are shared
+# alike, because the nine-code and sweep runs are the longest
 # Every configuration in signoff/ runs, and either one failing fails the target
 signoff: rtl layout
 	status=0; \

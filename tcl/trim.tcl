@@ -60,12 +60,24 @@ proc trim::model_spans {tables static} {
     }
 }
 
-# One whole-circuit run at codes 0 and 63. Code 0 carries no dynamic current, so it
-# gives f_H, and the code 63 step after it gives the span.
-proc trim::confirm {static trim} {
-    set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
-    lassign [circuit::ring_run trim_${static}_$trim $static $trim $plan] high low
-    return [dict create static $static trim $trim \
+# Confirming run: the whole circuit through PLAN, which starts with a counted step at code
+# 0 and holds a counted step at code 63. Code 0 carries no dynamic current, so it gives
+# f_H, and code 63 gives the span. A bench that needs more codes at the trimmed setting
+# puts them in the same plan, so the run that confirms the trim also serves the bench.
+proc trim::confirm {static trim plan} {
+    set steps [circuit::ring_run trim_${static}_$trim $static $trim $plan]
+    set high [lindex $steps 0]
+    set low {}
+    foreach step $steps {
+        if {[dict get $step code] == 63 && ![dict get $step test_enable] && [dict get $step frequency] ne ""} {
+            set low $step
+            break
+        }
+    }
+    if {[dict get $high code] != 0 || [dict get $high frequency] eq "" || $low eq ""} {
+        error "trim: a confirming plan must start with a counted step at code 0 and count code 63"
+    }
+    return [dict create static $static trim $trim steps $steps \
             f_high [dict get $high frequency] \
             span [expr {[dict get $high frequency] - [dict get $low frequency]}] \
             i_top [expr {[dict get $high i_static] - [dict get $high i_dynamic]}] \
@@ -85,9 +97,12 @@ proc trim::score {confirmed} {
 # Model-first trim. The model picks both codes, one run confirms them on transistors, and
 # where the measured errors, taken as offsets on the model, point to other codes a second
 # run confirms those. The better of the confirmed settings is kept.
-proc trim::calibrate {} {
+proc trim::calibrate {{plan {}}} {
     variable f_high
     variable span
+    if {$plan eq ""} {
+        set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
+    }
     set tables [model::tables]
 
     set highs [model_highs $tables]
@@ -97,7 +112,7 @@ proc trim::calibrate {} {
     set model [dict create static $static trim $trim \
             f_high [lindex $highs $static] span [lindex $spans $trim]]
 
-    set first [confirm $static $trim]
+    set first [confirm $static $trim $plan]
     set chosen $first
     set runs 1
     set highOffset [expr {[dict get $first f_high] - [lindex $highs $static]}]
@@ -105,7 +120,7 @@ proc trim::calibrate {} {
     set nextStatic [nearest $highs $f_high $highOffset]
     set nextTrim [nearest [model_spans $tables $nextStatic] $span $spanOffset]
     if {$nextStatic != $static || $nextTrim != $trim} {
-        set second [confirm $nextStatic $nextTrim]
+        set second [confirm $nextStatic $nextTrim $plan]
         incr runs
         if {[score $second] <= [score $first]} {
             set chosen $second
