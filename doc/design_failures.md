@@ -91,7 +91,8 @@ fh_error 10.4 MHz where it printed 2.1 MHz before (`signoff sim signoff/odisweep
 
 **CI ran 111 minutes.** With trap at 3 ps, the settled windows and the drawn array, the CI
 of the servoed circuit took 6697 s on 8 cores and 745 CPU-minutes, past the 100 minutes that
-the plan allows. The trim routine cost about two thirds of it: a secant search on transistors
+the plan allows, and its ss_cold trim bench printed no figures. The part of that log on record
+does not say why. The trim routine cost about two thirds of it: a secant search on transistors
 of six to eight whole-circuit runs of 27 ns, run by three benches at five corners. The trim is
 now model-first. The bench builds the real-number model from block runs at its own corner (DC
 sweeps of both DACs and the forced ring, about 2 CPU-minutes), the model picks the static and
