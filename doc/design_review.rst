@@ -54,7 +54,8 @@ run that now covers it, and says plainly where that cover is not complete yet.
      - blocks rows
      - The model solves V_TOP by fixed-point iteration from DC tables of both DACs
        and the ring.
-     - Not covered yet, because the model is not built (signoff/pending).
+     - model_error_mhz of the nine-code bench (model_agreement row) at every corner,
+       tests/model.test with tables of known solution.
    * - R6
      - ff corners, code 63: OUT near 0.38 V under a 0.45 V compliance budget, and a
        dnl bench that held OUT at V_TOP.
@@ -146,8 +147,8 @@ findings and where each one is covered now:
      - Crossed corners (ff on the low supply, ss on the high supply, passives against
        transistors) were never run.
      - margin
-     - ``make crossed-corners`` runs each block's shortest bench at eight crossings,
-       outside CI.
+     - ``make crossed-corners`` runs each block's shortest bench and the model at eight
+       crossings, outside CI. Every block works there and no limit is missed.
      - doc/crossed_corners.md.
    * - R16
      - The calibration window counted a ring still speeding up, so the trim read f_H

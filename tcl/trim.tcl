@@ -62,8 +62,7 @@ proc trim::model_spans {tables static} {
 
 # Confirming run: the whole circuit through PLAN, which starts with a counted step at code
 # 0 and holds a counted step at code 63. Code 0 carries no dynamic current, so it gives
-# f_H, and code 63 gives the span. A bench that needs more codes at the trimmed setting
-# puts them in the same plan, so the run that confirms the trim also serves the bench.
+# f_H, and code 63 gives the span.
 proc trim::confirm {static trim plan} {
     set steps [circuit::ring_run trim_${static}_$trim $static $trim $plan]
     set high [lindex $steps 0]
@@ -77,7 +76,7 @@ proc trim::confirm {static trim plan} {
     if {[dict get $high code] != 0 || [dict get $high frequency] eq "" || $low eq ""} {
         error "trim: a confirming plan must start with a counted step at code 0 and count code 63"
     }
-    return [dict create static $static trim $trim steps $steps \
+    return [dict create static $static trim $trim \
             f_high [dict get $high frequency] \
             span [expr {[dict get $high frequency] - [dict get $low frequency]}] \
             i_top [expr {[dict get $high i_static] - [dict get $high i_dynamic]}] \
@@ -97,12 +96,10 @@ proc trim::score {confirmed} {
 # Model-first trim. The model picks both codes, one run confirms them on transistors, and
 # where the measured errors, taken as offsets on the model, point to other codes a second
 # run confirms those. The better of the confirmed settings is kept.
-proc trim::calibrate {{plan {}}} {
+proc trim::calibrate {} {
     variable f_high
     variable span
-    if {$plan eq ""} {
-        set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
-    }
+    set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
     set tables [model::tables]
 
     set highs [model_highs $tables]
