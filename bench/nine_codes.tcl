@@ -7,18 +7,18 @@ trim::report $calibration
 set static [dict get $calibration static]
 set trim [dict get $calibration trim]
 
-# In circuit from code 0, then the same codes on the test pin held at 0.6 V. Code 0
-# only carries the start, and the in-circuit steps settle and prove it as the calibration
-# runs do. The test-pin steps give currents only, so they take one window after 2.5 ns,
-# which the DAC alone needs. The trim confirms its codes in short runs of its own before
-# this staircase, because a staircase that confirmed them would have to run again
-# whenever the trim moves a code, and that doubles the longest run of CI.
+# In circuit from code 7, then the same codes on the test pin held at 0.6 V. The first
+# step waits the start settle and the others the step settle, and each proves it as the
+# calibration runs do. The test-pin steps give currents only, so they take one window
+# after 2.5 ns, which the DAC alone needs. The trim confirms its codes in short runs of
+# its own before this staircase, because a staircase that confirmed them would have to
+# run again whenever the trim moves a code, and that doubles the longest run of CI.
 set codes {7 14 21 28 35 42 49 56 63}
-set plan [concat [circuit::plan 0 0 {} {} 0] [circuit::plan $codes 0 $circuit::step_settle] \
+set plan [concat [circuit::plan 7 0] [circuit::plan [lrange $codes 1 end] 0 $circuit::step_settle] \
         [circuit::plan $codes 1 2.5e-9 1.3e-9 0]]
 set steps [circuit::ring_run nine_codes $static $trim $plan]
-set inCircuit [lrange $steps 1 9]
-set onPin [lrange $steps 10 end]
+set inCircuit [lrange $steps 0 8]
+set onPin [lrange $steps 9 end]
 
 set modelled [model::frequencies [dict get $calibration tables] \
         [lmap code $codes {list $static $code $trim}]]
