@@ -106,8 +106,8 @@ about 32 (`signoff sim signoff/odisweep.toml trim --corner tt`, extracted array)
 staircase itself confirm the trim saved one short run wherever the model's codes held, but at
 ff_cold the trim moved from trim 11 to 12 and the whole staircase ran twice. In a clean-clone
 CI run of that version the ff_cold nine-code bench was still in its second staircase after 86
-minutes, when the benches of the other corners had ended, so that run was stopped. The nine-
-code bench now calls the trim with its own short confirming runs and then runs the staircase
+minutes, when the benches of the other corners had ended, so that run was stopped. The
+nine-code bench now calls the trim with its own short confirming runs and then runs the staircase
 once, which also starts at code 7 instead of an uncounted code 0.
 
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
