@@ -114,9 +114,8 @@ once, which also starts at code 7 instead of an uncounted code 0.
 static_bias runs at ss_cold, ss_hot, ff_cold and ff_hot were stopped by their 30-minute
 time-out in the last transient of the deck (the supply ramp with the ring, 84 ns), and the tt
 run ended 3 seconds inside it. Alone, the ss_cold run ends well inside it, but in CI forty
-runs share eight cores. The time-out is now 90 minutes. The earlier CI run of 583e56d lost
-all five runs the same way, and the CI of the servoed circuit before it showed a failed spec
-check for the same reason or for its ss_cold trim.
+runs share eight cores. The time-out is now 90 minutes. The logs of the earlier CI run of
+583e56d stop at the same transient at all five corners.
 
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
