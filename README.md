@@ -28,7 +28,54 @@ transistors.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the clean-clone `bash .ci/run` of commit 64dc346 (its `make test`, both
+`signoff run`s). The static DAC, reference mirror, test mux and ring are schematics with
+estimated wire loads, and the dynamic DAC's unit array is extracted (capacitance only) in
+every bench. Limits are the specification's. Later commits change the static bias bench's
+time-out and documents only.
+
+That run ended in SIGNOFF FAIL for one reason: four of the five static bias runs (ss_cold,
+ss_hot, ff_cold, ff_hot) were stopped by their 30-minute time-out in the deck's last transient,
+because forty runs shared eight cores, so bias_stability had no value there. The time-out is
+now 90 minutes. The CI of the present commit was started but not run to its end in the time
+available, so the SIGNOFF OPEN that these figures point to is not yet shown by a run. Every
+other row passed or is on signoff/pending. The phase margins at the four other corners come
+from `signoff sim signoff/odisweep.toml static_bias` runs (schematic, doc/design_failures.md):
+49.9 (ss_cold), 53.8 (ss_hot), 57.3 (ff_cold) and 58.7 degrees (ff_hot), and the ss_cold
+figure was read again on this commit.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| fh_reach, f_H error after trim | at most 20 MHz | 4.2 | 11.5 (ff_cold) | met at every corner |
+| span after trim | 475 to 525 MHz | 498.5 | 494.7 (ff_hot) to 503.8 (ff_cold) | met at every corner |
+| span error (stretch) | at most 10 MHz | 1.5 | 5.3 (ff_hot) | met at every corner |
+| INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.107 worst | | met |
+| DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.123 worst | | met |
+| linearity, nine codes | at most 15 MHz | 1.67 | 2.55 (ss_hot) | met at every corner |
+| test mode, nine codes | at most 2% | 0.25 | 0.53 (ss_hot) | met at every corner |
+| model agreement, nine codes | at most 15 MHz | 1.76 | 2.41 (ff_cold) | met at every corner |
+| sweep f_top | at most 4.275 GHz | 4.2459 | 4.2568 (ss_cold) | met at every corner |
+| sweep f_bottom | at least 3.70 GHz | 3.7473 | 3.7349 (ff_cold) | met at every corner |
+| sweep slope step (monotonic) | at least 0 MHz | 116.2 | 113.9 (ss_hot) | met at every corner |
+| power, tt, modulating | at most 2.4 mW | 1.977 | | met |
+| start-up | at most 50 ns | 20.2 | 30.2 (ss_cold) | met at every corner |
+| bias_stability, static bias loop phase margin | at least 45 degrees | 54.6 | 49.9 (ss_cold) | met at tt in this run, see below |
+| array_dnl, extracted array alone, 20 samples | at most 0.5 LSB | 0.127 | 0.148 (ss_cold) | met (CI runs tt; ss_cold and ff_hot from doc/dynamic_dac_array.md) |
+| logic bench, reset, flow and slack | 0 failures, 0 ns | | | not built |
+
+The trim at each corner, from the same run (trim bench):
+
+| Corner | Static code | Trim code | f_H (GHz) | I_TOP (uA) | V_TOP (V) | Confirming runs | Model f_H offset (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 18 | 4.2458 | 492.5 | 0.938 | 1 | 1.9 |
+| ss_cold | 51 | 26 | 4.2576 | 540.1 | 1.034 | 1 | -1.2 |
+| ss_hot | 43 | 25 | 4.2500 | 523.8 | 1.025 | 1 | 1.3 |
+| ff_cold | 18 | 12 | 4.2385 | 464.9 | 0.859 | 2 | -1.2 |
+| ff_hot | 12 | 10 | 4.2559 | 437.6 | 0.823 | 1 | 1.1 |
+
+The spread of I_TOP at f_H is 1.24 (ss_cold against ff_hot), inside the 1.6 budget, and the
+static code lies within 4 to 59 at every corner. The sweep's final code-0 step lies within
+0.74 MHz of its own trim's f_H at every corner (f_top_vs_trim_mhz, limit 3 MHz in the plan).
 
 signoff/pending lists every part of the specification that is not built yet. The crossed
 corners (ff on the low supply, ss on the high supply, tt with both passive corners, and ss
@@ -66,9 +113,9 @@ dds_block).
 
 ![Sweep at tt](doc/sweep_tt.png)
 
-The plot is made by tcl/plot_sweep.tcl from a tt sweep bench's data (the OUT frequency averaged
-over eight periods, and the buffered code). It dates from the first circuit, with the diode
-bias and the schematic array, and has not been redrawn since.
+The plot is made by `make plot` (tcl/plot_sweep.tcl) from the tt sweep bench's data of the CI
+run of commit 64dc346 (extracted array): the OUT frequency averaged over eight periods, and the
+buffered code.
 
 ## Layout of the repository
 
@@ -118,7 +165,28 @@ then steps all 64 codes through the test mux with the test pin held at the inter
 
 ## CPU time
 
-CPU_TABLE
+Every ngspice run uses one thread. The figures are from the clean-clone `bash .ci/run` of
+commit 64dc346 on this machine's 8 cores, where signoff starts all 40 runs of the models
+configuration at once and the array configuration after it.
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| whole CI (`make test` under /usr/bin/time) | 86.7 min (5200 s) | 594 CPU-minutes (35,615 s user, 163 s system) |
+| signoff run of signoff/odisweep.toml, spec check | 82.2 min | |
+| signoff run of signoff/dynamic_dac_array.toml, spec check (20 samples) | 4.0 min | |
+| trim bench, each corner | 31 to 39 min | about 8 CPU-minutes with one confirming run (7.7 at tt alone) |
+| nine-code bench, each corner | 66 to 72 min | |
+| sweep bench, each corner (the longest runs) | 72 to 82 min (ff_cold, two confirming runs) | its sweep deck alone about 37 CPU-minutes |
+| dnl bench, all 20 samples at tt | 17 min | |
+| static bias bench, tt | 29 min | four other corners stopped at the 30-minute time-out |
+
+The wall times of the benches are from their run folders' file times, with every run sharing
+the cores. The model-first trim took CI from 745 CPU-minutes and 111.6 minutes (the previous
+landing's CI, secant search on transistors) to 594 CPU-minutes and 86.7 minutes. On 2 cores
+the same work would take about 300 minutes, well past the 120 minutes that CI is given, so
+CI needs a machine with 8 cores. The plan's 60 minutes once the trim is model-first is not
+reached (ci_budget in signoff/pending): the nine-code staircases and the sweeps are now most
+of it.
 
 ## Notes for users
 

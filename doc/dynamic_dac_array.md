@@ -129,8 +129,9 @@ included, adapted to those ports (a second cascoded 1:8 copy on IBIAS).
 | Layout fault (B0 and B1 letters swapped) | caught by LVS (B0 one unit drain too many, B1 one too few) | `signoff run -j 2 signoff/dynamic_dac_array.toml` |
 
 With the 0.8u/8u tile the same runs read 0.132, 0.155 and 0.111 LSB at tt, ss_cold and
-ff_hot. The dnl bench of the whole circuit (INL 0.145 LSB, DNL 0.132 LSB at tt with the
-0.8u/8u tile) has not been rerun with the split units.
+ff_hot. The dnl bench of the whole circuit, through the test mux at the running ring's V_TOP,
+reads INL 0.107 LSB and DNL 0.123 LSB worst of 20 samples at tt with the split units (the
+clean-clone CI of commit 64dc346).
 
 Summed over the capacitors of each net in the extracted netlist, the T segment outputs carry
 22 to 27 fF, B2 15 fF, B1 7 fF and B0 4 fF (the schematic estimates were 10 fF and 3 fF),
