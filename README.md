@@ -145,8 +145,9 @@ for every static code with the dynamic DAC off, picks the code nearest f_H, and 
 whose span f(0) - f(63) lies nearest 500 MHz. One whole-circuit run at those codes confirms
 them: code 0 gives f_H and code 63 the span. Where the measured errors, taken as offsets on
 the model, point to other codes, a second run confirms those, and the better of the two is
-kept. The nine-code bench's own staircase is its confirming run, and it prints the model's
-frequency at the nine codes against the transistors (model_error_mhz).
+kept. After its trim the nine-code bench steps codes 7 to 63 in one transient, in circuit and
+then on the test pin, and prints the model's frequency at the nine codes against the
+transistors (model_error_mhz).
 
 Every deck that holds the ring runs trap with a 3 ps maximum step and reltol 1e-4, within
 2 MHz of a run at a quarter of the step (doc/time_step.md). A confirming or nine-code step
