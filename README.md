@@ -198,14 +198,16 @@ of it.
 - Two budgets of the static bias servo are open, and neither is a row of the specification.
   Its closed-loop time constant is 2.2 to 4.7 ns against 1.5 ns, and after a full-scale
   dynamic code step TOP is 0.11% (ss_cold) and 0.21% (ss_hot) off at 5 ns against 0.1%
-  (bench/blocks/static_bias.sp, schematic). Every calibration and nine-code step waits for it
-  (19.25 ns after the start, 15.5 ns after a code change) and proves its settling with two
-  windows.
-- The dynamic DAC's compliance is 0.29 to 0.34 V at ss_cold, ff_cold and tt, and 0.39 V
-  (ss_hot) and 0.41 V (ff_hot) against the 0.35 V budget (bench/blocks/dac_block.sp,
-  extracted array). In the circuit its output sits near V_TOP, above 0.75 V at every corner
-  (v_out_min_v of the nine-code bench), so no row depends on it. A unit with a lower knee is
-  the fix (doc/design_failures.md).
-- The servo draws about 0.37 mW at tt that never reaches TOP, so the references, the servo
-  and the DAC dump take about 0.62 mW against the 0.5 mW share of the 1.9 mW power target,
-  and the output chain about 0.85 mW against its 0.7 mW share. The power row (2.4 mW) is met.
+  (`signoff sim signoff/odisweep.toml static_bias` at each corner, schematic, table in
+  doc/design_failures.md). Every calibration and nine-code step waits for it (19.25 ns after
+  the start, 15.5 ns after a code change) and proves its settling with two windows.
+- The dynamic DAC's compliance is 0.284 V (ss_cold) and 0.335 V (tt), and 0.405 V at ff_hot
+  against the 0.35 V budget (bench/blocks/dac_block.sp with the extracted array, table in
+  doc/dynamic_dac_array.md); an earlier run of the same bench on the 0.8u/8u tile read 0.394 V
+  at ss_hot (doc/design_failures.md). In the circuit its output sits near V_TOP, 0.757 V or
+  more at every corner (v_out_min_v of the nine-code bench in the CI run of 64dc346), so no
+  row depends on it. A unit with a lower knee is the fix.
+- The servo draws about 0.37 mW at tt that never reaches TOP (static_bias bench, schematic),
+  so the references, the servo and the DAC dump take about 0.62 mW against the 0.5 mW share of
+  the 1.9 mW power target, an estimate from the block benches in doc/design_failures.md. The
+  power row (2.4 mW) is met: 1.977 mW at tt in the CI run of 64dc346.
