@@ -43,7 +43,7 @@ ring-corners: layout
 # (outside CI)
 CROSSED := build/crossed
 crossed-corners: rtl layout
-	for bench in ring static_bias dac_block dds_block model_range; do \
+	for bench in ring static_bias static_step dac_block dds_block model_range; do \
 		signoff sim -j 4 bench/crossed_corners.toml $$bench --out $(CROSSED)/$$bench || exit 1; \
 	done
 	tclsh tcl/crossed_table.tcl $(CROSSED) > doc/crossed_corners.md.new

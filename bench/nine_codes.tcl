@@ -7,34 +7,41 @@ trim::report $calibration
 set static [dict get $calibration static]
 set trim [dict get $calibration trim]
 
-# In circuit from code 7, then the same codes on the test pin held at 0.6 V. The first
-# step waits the start settle and the others the step settle, and each proves it as the
-# calibration runs do. The test-pin steps give currents only, so they take one window
-# after 2.5 ns, which the DAC alone needs. The trim confirms its codes in short runs of
-# its own before this staircase, because a staircase that confirmed them would have to
-# run again whenever the trim moves a code, and that doubles the longest run of CI.
+# In circuit from code 7. The first step waits the start settle and the others the
+# staircase settle, and each proves it as the calibration runs do. The trim confirms its
+# codes in short runs of its own before this staircase, because a staircase that confirmed
+# them would have to run again whenever the trim moves a code, and that doubles the
+# longest run of CI. The test-pin currents are DC currents, so operating points give them.
 set codes {7 14 21 28 35 42 49 56 63}
-set plan [concat [circuit::plan 7 0] [circuit::plan [lrange $codes 1 end] 0 $circuit::step_settle] \
-        [circuit::plan $codes 1 2.5e-9 1.3e-9 0]]
-set steps [circuit::ring_run nine_codes $static $trim $plan]
-set inCircuit [lrange $steps 0 8]
-set onPin [lrange $steps 9 end]
+set plan [concat [circuit::plan 7 0] [circuit::plan [lrange $codes 1 end] 0 $circuit::stair_settle]]
+set inCircuit [circuit::ring_run nine_codes $static $trim $plan]
+set onPin [circuit::test_pin nine_codes_pin $static $trim $codes]
 
 set modelled [model::frequencies [dict get $calibration tables] \
         [lmap code $codes {list $static $code $trim}]]
+
+# model curve over every code, for the datasheet's plot
+set curve [model::frequencies [dict get $calibration tables] \
+        [lmap code [model::Range 64] {list $static $code $trim}]]
+set lines {}
+foreach code [model::Range 64] frequency $curve {
+    if {$frequency ne ""} {
+        lappend lines [format "%d %.6e" $code $frequency]
+    }
+}
+circuit::write_file [file join [circuit::setting DIR] model_codes.dat] "[join $lines \n]\n"
 
 set frequencies {}
 set worstError 0.0
 set modelError 0.0
 set lowest {}
-foreach circuitStep $inCircuit pinStep $onPin code $codes model $modelled {
+foreach circuitStep $inCircuit pinCurrent $onPin code $codes model $modelled {
     set frequency [dict get $circuitStep frequency]
     if {$model eq ""} {
         error "nine_codes: the model has no answer at code $code"
     }
     set modelError [expr {max($modelError, abs($model - $frequency))}]
     set current [dict get $circuitStep i_dynamic]
-    set pinCurrent [dict get $pinStep i_test]
     set error [expr {abs($pinCurrent - $current) / $current * 100}]
     set worstError [expr {max($worstError, $error)}]
     set volts [dict get $circuitStep v_dyn]

@@ -12,13 +12,20 @@ namespace eval circuit {
     variable max_step 3e-12
     variable options "reltol=1e-4"
 
-    # Calibration and nine-code steps: settling after the start or a code change, then two
-    # windows back to back that must agree within the tolerance. Each step ends 0.2 ns
-    # after its last window, because bit skew can bring the next change forward. Both
-    # settles are 2 ns over the longest that make time-step found (doc/time_step.md), and
-    # must be measured again whenever the bias or the top node changes.
-    variable settle 19.25e-9
-    variable step_settle 15.5e-9
+    # Calibration and nine-code steps: settling after the start, after a full-scale code
+    # step and after a 7-code staircase step, then two windows back to back that must agree
+    # within the tolerance. Each step ends 0.2 ns after its last window, because bit skew can
+    # bring the next change forward. Each settle is 2 ns over the longest measured for its
+    # process (doc/time_step.md, doc/stair_settle.md). The servo is slowest in ss silicon,
+    # so ss runs, and runs with no process given, take the longer set. They must be
+    # measured again whenever the bias or the top node changes.
+    variable settles {
+        ss    {19.25e-9 15.5e-9 11.25e-9}
+        other {7.25e-9 9.25e-9 6.5e-9}
+    }
+    variable process [expr {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) ne "ss"
+            && $::env(SIGNOFF_PROCESS) ne "" ? "other" : "ss"}]
+    lassign [dict get $settles $process] settle step_settle stair_settle
     variable length 3.8e-9
     variable tolerance 1e6
     variable guard 0.2e-9
@@ -192,10 +199,14 @@ proc circuit::code_bits {} {
     lmap bit {0 1 2 3 4 5} {string cat "v(xdut.codeb" $bit ")"}
 }
 
-# Transient line at the common time step
-proc circuit::transient {stop} {
+# Transient line at the common time step, or at MAXSTEP for a run whose figures are
+# currents and voltages only
+proc circuit::transient {stop {maxStep {}}} {
     variable max_step
-    return "tran 1p [format %.6g $stop] 0 [format %.6g $max_step]"
+    if {$maxStep eq ""} {
+        set maxStep $max_step
+    }
+    return "tran 1p [format %.6g $stop] 0 [format %.6g $maxStep]"
 }
 
 # Ring-run plans: a list of steps, each {code test_enable settle length counted}. A
@@ -219,8 +230,11 @@ proc circuit::duration {step} {
 # One transient of the whole circuit at a static and trim code, stepping through PLAN.
 # Returns a dict for each step with its window and averages. A counted step's figures
 # come from its later window, after the earlier one has shown the run settled.
-proc circuit::ring_run {name static trim plan} {
+proc circuit::ring_run {name static trim plan {maxStep {}}} {
     variable tolerance
+    if {$maxStep ne "" && [lsearch -index 4 $plan 1] >= 0} {
+        error "circuit: $name counts frequencies, which need the common time step"
+    }
     set vdd [setting VDD]
     set schedule {}
     set time 0.0
@@ -237,7 +251,7 @@ proc circuit::ring_run {name static trim plan} {
     append body ".ic v(xdut.xring.n1)=0.3\n"
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "save [join [probes] { }]\n"
-    append body "[transient $stop]\n"
+    append body "[transient $stop $maxStep]\n"
     append body "wrdata $data [join [probes] { }]\n"
     append body ".endc\n"
     deck $name "$name: static $static, trim $trim, codes [lmap step $plan {lindex $step 0}]" $body
@@ -285,4 +299,57 @@ proc circuit::ring_run {name static trim plan} {
                 i_supply [meter::average $wave i(vdd) $from $to]]
     }
     return $result
+}
+
+# Test-pin currents of the whole circuit at CODES, with the test mux on and the pin held
+# through its 50 ohm at VOLTS, one voltage for every code or one for each. These are DC
+# currents, so one operating point a code serves and the ring's time step is not needed.
+# Returns the current into the pin at each code.
+proc circuit::test_pin {name static trim codes {volts 0.6}} {
+    if {[llength $volts] == 1} {
+        set volts [lrepeat [llength $codes] $volts]
+    } elseif {[llength $volts] != [llength $codes]} {
+        error "circuit: [llength $volts] test-pin voltages for [llength $codes] codes"
+    }
+    set body [sources $static $trim {0 0 1} "{pin}"]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        if {![regsub -line "^Vcode$bit code${bit}_drive 0 .*\$" $body \
+                "Vcode$bit code${bit}_drive 0 {bit$bit*vdd}" body]} {
+            error "circuit: the bench sources have no Vcode$bit"
+        }
+    }
+    append body "\n.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 pin=0.6\n"
+    append body "\n.control\n"
+    foreach code $codes level $volts {
+        set bit 0
+        foreach value [bits $code 6] {
+            append body "alterparam bit$bit = $value\n"
+            incr bit
+        }
+        append body "alterparam pin = [format %.6f $level]\nreset\nop\nprint i(vitest)\n"
+    }
+    append body ".endc\n"
+    deck $name "$name: static $static, trim $trim, test pin, codes [lindex $codes 0] to [lindex $codes end]" $body gear
+    set log [run $name]
+
+    set currents [printed $log i(vitest)]
+    if {[llength $currents] != [llength $codes]} {
+        error "circuit: $name printed [llength $currents] test-pin currents for [llength $codes] codes"
+    }
+    return $currents
+}
+
+# Values that ngspice's print wrote under NAME in a log, in order. A value that is not
+# a number fails.
+proc circuit::printed {log name} {
+    set pattern "^[string map {( \\( ) \\)} $name] = (.*)\$"
+    set values {}
+    foreach {line value} [regexp -all -inline -line $pattern $log] {
+        set value [string trim $value]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "circuit: a printed line reads \"[string trim $line]\""
+        }
+        lappend values [expr {double($value)}]
+    }
+    return $values
 }

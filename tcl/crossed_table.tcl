@@ -83,7 +83,7 @@ foreach {corner setting} $crossings {
     set margin [crossed::figure $figures phase_margin_deg]
     set spread [crossed::figure $figures current_spread_pct]
     set constant [crossed::figure $figures loop_time_constant_ns]
-    set settle [crossed::figure $figures bias_settle_ns]
+    set settle [crossed::figure [figures_of static_step $corner] bias_settle_ns]
     set works [expr {[crossed::figure $figures startup_ok] == 1 && $margin > 0}]
     set limits {}
     if {$margin < 45} {

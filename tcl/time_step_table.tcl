@@ -144,23 +144,27 @@ proc time_step::document {folder} {
         lappend dds $corner [value $figures delay_rise_ps] [value $figures delay_fall_ps]
     }
 
-    # Settling, which the calibration settle must cover
+    # Settling, which the calibration settles of each process must cover
     set settle [dict create]
-    set longest 0.0
-    set longestStep 0.0
+    set longest [dict create]
     foreach corner $allCorners {
         set figures [figures [file join $folder settle spec settle $corner command.log]]
         dict set settle $corner $figures
-        set longest [expr {max($longest, [value $figures start_settle_ns])}]
-        set longestStep [expr {max($longestStep, [value $figures step_settle_ns])}]
+        set group [expr {[string match ss_* $corner] ? "ss" : "other"}]
+        foreach {name figure} {start start_settle_ns step step_settle_ns} {
+            set key [list $group $name]
+            if {![dict exists $longest $key] || [dict get $longest $key] < [value $figures $figure]} {
+                dict set longest $key [value $figures $figure]
+            }
+        }
     }
-    set settleNs [expr {$circuit::settle * 1e9}]
-    set stepSettleNs [expr {$circuit::step_settle * 1e9}]
-    if {$settleNs < $longest} {
-        error "time_step: circuit::settle is $settleNs ns, the runs need $longest ns"
-    }
-    if {$stepSettleNs < $longestStep} {
-        error "time_step: circuit::step_settle is $stepSettleNs ns, the runs need $longestStep ns"
+    dict for {key needed} $longest {
+        lassign $key group name
+        lassign [dict get $circuit::settles $group] startSettle stepSettle
+        set given [expr {[set ${name}Settle] * 1e9}]
+        if {$given < $needed} {
+            error "time_step: the $name settle of $group runs is $given ns, the runs need $needed ns"
+        }
     }
     set windowNs [expr {$circuit::length * 1e9}]
 
@@ -249,8 +253,8 @@ proc time_step::document {folder} {
     append out "\n## Settling of the calibration runs\n\n"
     append out "A calibration run starts from the operating point, and its frequency keeps rising for\n"
     append out "many nanoseconds after the ring has started. Each counted step therefore waits for\n"
-    append out [format "circuit::settle (%.2f ns) after the start, or circuit::step_settle (%.2f ns) after a code\n" $settleNs $stepSettleNs]
-    append out "change, and then counts two windows"
+    append out "the start settle after the start, or the step settle after a full-scale code change, and\n"
+    append out "then counts two windows"
     append out [format " of %.1f ns back to back, which must agree within 1 MHz or the bench\n" $windowNs]
     append out "fails. The figure is"
     append out " the later window.\n\n"
@@ -268,8 +272,16 @@ proc time_step::document {folder} {
                 [value $figures start_final_ghz] [value $figures step_settle_ns] \
                 [value $figures step_error_mhz] [value $figures step_final_ghz]]
     }
-    append out [format "\nThe longest start settle is %.2f ns, and circuit::settle gives %.2f ns over it. The longest\n" $longest [expr {$settleNs - $longest}]]
-    append out [format "step settle is %.2f ns, and circuit::step_settle gives %.2f ns over it. Both follow the\n" $longestStep [expr {$stepSettleNs - $longestStep}]]
+    append out "\nThe settles that tcl/circuit.tcl gives each process, against the longest measured:\n\n"
+    append out "| Process | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |\n"
+    append out "|---|---|---|---|---|\n"
+    foreach {group label} {ss ss other "tt and ff"} {
+        lassign [dict get $circuit::settles $group] startSettle stepSettle
+        append out [format "| %s | %.2f | %.2f | %.2f | %.2f |\n" $label [expr {$startSettle * 1e9}] \
+                [dict get $longest [list $group start]] [expr {$stepSettle * 1e9}] \
+                [dict get $longest [list $group step]]]
+    }
+    append out "\nThe servo is slowest in ss silicon, so ss runs take the longer pair. Both settles follow the\n"
     append out "static DAC's bias and the top node, so they are measured again with `make time-step`\n"
     append out "whenever either changes, and set from this table.\n"
     return $out

@@ -126,6 +126,7 @@ proc trim::calibrate {} {
     dict set chosen runs $runs
     dict set chosen model $model
     dict set chosen tables $tables
+    dict set chosen highs $highs
     dict set chosen high_offset $highOffset
     dict set chosen span_offset $spanOffset
     return $chosen

@@ -99,8 +99,8 @@ and 0 in turn.
 
 A calibration run starts from the operating point, and its frequency keeps rising for
 many nanoseconds after the ring has started. Each counted step therefore waits for
-circuit::settle (19.25 ns) after the start, or circuit::step_settle (15.50 ns) after a code
-change, and then counts two windows of 3.8 ns back to back, which must agree within 1 MHz or the bench
+the start settle after the start, or the step settle after a full-scale code change, and
+then counts two windows of 3.8 ns back to back, which must agree within 1 MHz or the bench
 fails. The figure is the later window.
 
 The settle below is the earliest start of the window pair after which every pair along
@@ -117,7 +117,13 @@ dynamic code to 63 and holds it for 25 ns (step).
 | ff_cold | 14 | 4.50 | +0.30 | 4.1181 | 6.00 | +0.10 | 3.5529 |
 | ff_hot | 12 | 5.25 | +0.39 | 4.2559 | 7.25 | +0.24 | 3.6769 |
 
-The longest start settle is 17.25 ns, and circuit::settle gives 2.00 ns over it. The longest
-step settle is 13.50 ns, and circuit::step_settle gives 2.00 ns over it. Both follow the
+The settles that tcl/circuit.tcl gives each process, against the longest measured:
+
+| Process | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |
+|---|---|---|---|---|
+| ss | 19.25 | 17.25 | 15.50 | 13.50 |
+| tt and ff | 7.25 | 5.25 | 9.25 | 7.25 |
+
+The servo is slowest in ss silicon, so ss runs take the longer pair. Both settles follow the
 static DAC's bias and the top node, so they are measured again with `make time-step`
 whenever either changes, and set from this table.
