@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep ring-corners crossed-corners time-step plot clean layout layout-plot
+.PHONY: all test unit signoff sweep ring-corners crossed-corners time-step plot clean layout layout-plot spectra
 
 all: rtl
 
@@ -33,6 +33,17 @@ sweep: rtl layout
 # Plot of the last make sweep, needs gnuplot
 plot:
 	tclsh tcl/plot_sweep.tcl build/sweep/spec/sweep/tt/sweep.dat doc/sweep_tt.png
+
+# Carrier and code spectra of the M = 2048 triangle, from the model's tables at tt and the
+# model-first codes, with plots in doc/ (needs gnuplot)
+SPECTRA := build/spectra
+spectra: rtl layout $(RTL_BUILD)/triangle.vvp
+	signoff sim $(CONFIG) model_tables --corner tt --out $(SPECTRA)/tables
+	tclsh tcl/spectra.tcl $(SPECTRA)/tables/spec/model_tables/tt $(SPECTRA) doc 2048
+
+$(RTL_BUILD)/triangle.vvp: model/triangle_bench.sv model/odisweep_model.sv rtl/subcarrier_dds.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s triangle_bench -o $@ $^
 
 # Ring bench at all five corners, recorded in doc/ring_corners.md
 ring-corners: layout
