@@ -6,7 +6,8 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep ring-corners crossed-corners time-step plot clean layout layout-plot spectra
+.PHONY: all test unit signoff sweep ring-corners crossed-corners time-step plot clean layout layout-plot \
+	spectra datasheet-plots
 
 all: rtl
 
@@ -44,6 +45,12 @@ spectra: rtl layout $(RTL_BUILD)/triangle.vvp
 $(RTL_BUILD)/triangle.vvp: model/triangle_bench.sv model/odisweep_model.sv rtl/subcarrier_dds.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s triangle_bench -o $@ $^
+
+# Datasheet plots from the nine-code and trim runs of a sign-off run folder (needs gnuplot)
+RUN ?= build/signoff/odisweep
+datasheet-plots:
+	tclsh tcl/plot_codes.tcl $(RUN) doc/codes_corners.png
+	tclsh tcl/plot_static.tcl $(RUN) doc/static_corners.png
 
 # Ring bench at all five corners, recorded in doc/ring_corners.md
 ring-corners: layout
