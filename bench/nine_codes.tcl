@@ -17,8 +17,12 @@ set plan [concat [circuit::plan 7 0] [circuit::plan [lrange $codes 1 end] 0 $cir
 set inCircuit [circuit::ring_run nine_codes $static $trim $plan]
 set onPin [circuit::test_pin nine_codes_pin $static $trim $codes]
 
+# The same nine codes on the model, timed against the staircase's ngspice run
+set start [clock microseconds]
 set modelled [model::frequencies [dict get $calibration tables] \
         [lmap code $codes {list $static $code $trim}]]
+set modelSeconds [expr {([clock microseconds] - $start) / 1e6}]
+set circuitSeconds [dict get $circuit::seconds nine_codes]
 
 # model curve over every code, for the datasheet's plot
 set curve [model::frequencies [dict get $calibration tables] \
@@ -58,3 +62,6 @@ puts [format "line_dev_mhz = %.3f" [expr {[dict get $fit deviation] / 1e6}]]
 puts [format "test_error_pct = %.4f" $worstError]
 puts [format "v_out_min_v = %.4f" $lowest]
 puts [format "model_error_mhz = %.3f" [expr {$modelError / 1e6}]]
+puts [format "staircase_wall_s = %.1f" $circuitSeconds]
+puts [format "model_wall_s = %.3f" $modelSeconds]
+puts [format "model_speed_ratio = %.0f" [expr {$circuitSeconds / $modelSeconds}]]

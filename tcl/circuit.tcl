@@ -6,6 +6,7 @@ namespace eval circuit {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable runs 0
+    variable seconds [dict create]
 
     # Time step of every deck that holds the ring (doc/time_step.md)
     variable method trap
@@ -110,11 +111,14 @@ proc circuit::deck {name title body {method {}} {options {}}} {
 # Any ngspice error fails the bench.
 proc circuit::run {name} {
     variable runs
+    variable seconds
     set folder [setting DIR]
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
+    set start [clock microseconds]
     set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    dict set seconds $name [expr {([clock microseconds] - $start) / 1e6}]
     cd $here
     if {$failed} {
         error "circuit: ngspice failed on $name ($message); see $log"
