@@ -6,7 +6,7 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep ring-corners crossed-corners time-step plot clean layout layout-plot \
+.PHONY: all test unit signoff sweep flow ring-corners crossed-corners time-step plot clean layout layout-plot \
 	spectra datasheet-plots
 
 all: rtl
@@ -30,6 +30,10 @@ signoff: rtl layout
 sweep: rtl layout
 	signoff sim $(CONFIG) sweep --corner tt --out build/sweep
 	@grep -h "^step at\|^f_\|^slope\|^power\|^startup" build/sweep/spec/sweep/tt/command.log
+
+# OpenROAD flow on the DDS, timed at the slow and fast Liberty corners
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
 
 # Plot of the last make sweep, needs gnuplot
 plot:
