@@ -17,13 +17,16 @@ test: rtl unit signoff
 unit:
 	tclsh tests/all.tcl
 
-# One job for each bench run (35), so every run starts at once and the cores are shared
-# alike, because the nine-code and sweep runs are the longest
-# Every configuration in signoff/ runs, and either one failing fails the target
+# One job for each bench run, so every run starts at once and the cores are shared alike,
+# because the nine-code and sweep runs are the longest. The array's own configuration runs
+# beside it, and either one failing fails the target.
 signoff: rtl layout
+	@mkdir -p build
 	status=0; \
+	signoff run $(ARRAY_CONFIG) > build/array_signoff.log 2>&1 & array=$$!; \
 	signoff run -j 40 $(CONFIG) || status=1; \
-	signoff run $(ARRAY_CONFIG) || status=1; \
+	wait $$array || status=1; \
+	cat build/array_signoff.log; \
 	exit $$status
 
 # Whole circuit at tt, with its step frequencies

@@ -14,7 +14,7 @@ set high [dict get [lindex $ends 1] v_top]
 # Every code on the test pin held at the V_TOP interpolated for it, one operating point each
 set codes [lsearch -all [lrepeat 64 x] x]
 set volts [lmap code $codes {expr {$low + ($high - $low) * $code / 63.0}}]
-set currents [circuit::test_pin dnl_dac $static $trim $codes $volts]
+set currents [circuit::test_pin dnl_dac $trim $codes $volts]
 set result [linearity::endpoint $currents]
 
 puts [format "v_top_code0_v = %.4f" $low]

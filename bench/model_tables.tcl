@@ -2,13 +2,8 @@
 # for the spectra of make spectra
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 
-set tables [model::tables]
-set highs [trim::model_highs $tables]
-set static [trim::nearest $highs $trim::f_high]
-set spans [trim::model_spans $tables $static]
-set trim [trim::nearest $spans $trim::span]
-
-puts "static_code = $static"
-puts "trim_code = $trim"
-puts [format "f_high_ghz = %.5f" [expr {[lindex $highs $static] / 1e9}]]
-puts [format "span_mhz = %.3f" [expr {[lindex $spans $trim] / 1e6}]]
+set choice [trim::model_choice [model::tables]]
+puts "static_code = [dict get $choice static]"
+puts "trim_code = [dict get $choice trim]"
+puts [format "f_high_ghz = %.5f" [expr {[dict get $choice f_high] / 1e9}]]
+puts [format "span_mhz = %.3f" [expr {[dict get $choice span] / 1e6}]]

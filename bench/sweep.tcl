@@ -1,11 +1,17 @@
 # Whole-circuit sweep: the DDS through d_cosim steps the trimmed DCO through one triangle
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 
-set calibration [trim::calibrate]
-trim::report $calibration
-set static [dict get $calibration static]
-set trim [dict get $calibration trim]
-set fHigh [dict get $calibration f_high]
+# The sweep runs at the codes that the model picks, without the trim's confirming runs,
+# because the sweep is the longest run of CI. Its own code-0 and code-63 steps are the
+# transistor check of those codes, and f_top_vs_trim_mhz prints the first.
+set choice [trim::model_choice [model::tables]]
+set static [dict get $choice static]
+set trim [dict get $choice trim]
+set fHigh [dict get $choice f_high]
+puts "static_code = $static"
+puts "trim_code = $trim"
+puts [format "model_f_high_ghz = %.5f" [expr {$fHigh / 1e9}]]
+puts [format "model_span_mhz = %.3f" [expr {[dict get $choice span] / 1e6}]]
 set vdd [circuit::setting VDD]
 set folder [circuit::setting DIR]
 

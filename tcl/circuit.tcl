@@ -305,35 +305,44 @@ proc circuit::ring_run {name static trim plan {maxStep {}}} {
     return $result
 }
 
-# Test-pin currents of the whole circuit at CODES, with the test mux on and the pin held
-# through its 50 ohm at VOLTS, one voltage for every code or one for each. These are DC
-# currents, so one operating point a code serves and the ring's time step is not needed.
+# Test-pin currents at CODES, with the test mux on and the pin held at VOLTS, one voltage
+# for every code or one for each. These are DC currents, so one operating point a code
+# serves. The deck holds the reference, the dynamic DAC and the mux alone, because the
+# ring and the static servo make every operating point of the whole circuit slow to find,
+# and IBIAS, which the servo sinks in the circuit, goes to VDD through 1 kohm instead.
 # Returns the current into the pin at each code.
-proc circuit::test_pin {name static trim codes {volts 0.6}} {
+proc circuit::test_pin {name trim codes {volts 0.6}} {
     if {[llength $volts] == 1} {
         set volts [lrepeat [llength $codes] $volts]
     } elseif {[llength $volts] != [llength $codes]} {
         error "circuit: [llength $volts] test-pin voltages for [llength $codes] codes"
     }
-    set body [sources $static $trim {0 0 1} "{pin}"]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        if {![regsub -line "^Vcode$bit code${bit}_drive 0 .*\$" $body \
-                "Vcode$bit code${bit}_drive 0 {bit$bit*vdd}" body]} {
-            error "circuit: the bench sources have no Vcode$bit"
-        }
+    set vdd [setting VDD]
+    set body "Vdd vdd 0 {vdd}\nIref vdd iref 20u\nRiref iref 0 1meg\nRibias vdd ibias 1k\n"
+    set bit 0
+    foreach level [bits $trim 5] {
+        append body "Vtrim$bit trim$bit 0 [expr {$level ? "{vdd}" : 0}]\n"
+        incr bit
     }
-    append body "\n.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 pin=0.6\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append body "Vcode$bit code$bit 0 0\n"
+    }
+    append body "Vtesten test_en 0 {vdd}\nVtest test_drive 0 0.6\nRtest test_drive test_sense 50\n"
+    append body "Vitest test_sense test 0\nVtop top 0 0.9\n"
+    append body "Xreference vdd 0 iref trim0 trim1 trim2 trim3 trim4 ibias vbn vcn reference_mirror\n"
+    append body "Xdynamic vdd 0 vbn vcn code0 code1 code2 code3 code4 code5 dynamic dynamic_dac\n"
+    append body "Xmux vdd 0 test_en dynamic top test test_mux\n"
     append body "\n.control\n"
     foreach code $codes level $volts {
         set bit 0
         foreach value [bits $code 6] {
-            append body "alterparam bit$bit = $value\n"
+            append body "alter Vcode$bit dc = [expr {$value ? $vdd : 0}]\n"
             incr bit
         }
-        append body "alterparam pin = [format %.6f $level]\nreset\nop\nprint i(vitest)\n"
+        append body "alter Vtest dc = [format %.6f $level]\nop\nprint i(vitest)\n"
     }
     append body ".endc\n"
-    deck $name "$name: static $static, trim $trim, test pin, codes [lindex $codes 0] to [lindex $codes end]" $body gear
+    deck $name "$name: trim $trim, test pin, codes [lindex $codes 0] to [lindex $codes end]" $body gear
     set log [run $name]
 
     set currents [printed $log i(vitest)]

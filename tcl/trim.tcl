@@ -93,6 +93,19 @@ proc trim::score {confirmed} {
     return [expr {max($highError, $spanError)}]
 }
 
+# Codes that the model alone picks: the static code nearest f_H with the dynamic DAC off,
+# then the trim nearest the span at that static code
+proc trim::model_choice {tables} {
+    variable f_high
+    variable span
+    set highs [model_highs $tables]
+    set static [nearest $highs $f_high]
+    set spans [model_spans $tables $static]
+    set trim [nearest $spans $span]
+    return [dict create static $static trim $trim f_high [lindex $highs $static] \
+            span [lindex $spans $trim] highs $highs spans $spans]
+}
+
 # Model-first trim. The model picks both codes, one run confirms them on transistors, and
 # where the measured errors, taken as offsets on the model, point to other codes a second
 # run confirms those. The better of the confirmed settings is kept.
@@ -102,12 +115,13 @@ proc trim::calibrate {} {
     set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
     set tables [model::tables]
 
-    set highs [model_highs $tables]
-    set static [nearest $highs $f_high]
-    set spans [model_spans $tables $static]
-    set trim [nearest $spans $span]
+    set choice [model_choice $tables]
+    set highs [dict get $choice highs]
+    set spans [dict get $choice spans]
+    set static [dict get $choice static]
+    set trim [dict get $choice trim]
     set model [dict create static $static trim $trim \
-            f_high [lindex $highs $static] span [lindex $spans $trim]]
+            f_high [dict get $choice f_high] span [dict get $choice span]]
 
     set first [confirm $static $trim $plan]
     set chosen $first
@@ -115,7 +129,10 @@ proc trim::calibrate {} {
     set highOffset [expr {[dict get $first f_high] - [lindex $highs $static]}]
     set spanOffset [expr {[dict get $first span] - [lindex $spans $trim]}]
     set nextStatic [nearest $highs $f_high $highOffset]
-    set nextTrim [nearest [model_spans $tables $nextStatic] $span $spanOffset]
+    if {$nextStatic != $static} {
+        set spans [model_spans $tables $nextStatic]
+    }
+    set nextTrim [nearest $spans $span $spanOffset]
     if {$nextStatic != $static || $nextTrim != $trim} {
         set second [confirm $nextStatic $nextTrim $plan]
         incr runs
