@@ -22,3 +22,18 @@ rtl: $(RTL_BUILD)/model.vvp
 $(RTL_BUILD)/model.vvp: $(MODEL_SOURCES) rtl/rtl.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s model_query -o $@ $(MODEL_SOURCES)
+
+# Logic benches, run by bench/logic.tcl: the DDS checked around the model, and its
+# reset test
+LOGIC_CHECK_SOURCES = rtl/subcarrier_dds.sv model/odisweep_model.sv bench/logic_check.sv
+LOGIC_RESET_SOURCES = rtl/subcarrier_dds.sv bench/logic_reset.sv
+
+rtl: $(RTL_BUILD)/logic_check.vvp $(RTL_BUILD)/logic_reset.vvp
+
+$(RTL_BUILD)/logic_check.vvp: $(LOGIC_CHECK_SOURCES) rtl/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s logic_check -o $@ $(LOGIC_CHECK_SOURCES)
+
+$(RTL_BUILD)/logic_reset.vvp: $(LOGIC_RESET_SOURCES) rtl/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s logic_reset -o $@ $(LOGIC_RESET_SOURCES)
