@@ -136,6 +136,15 @@ test logic-4.1 {design passes every check on linear tables} -body {
             [regexp {coverage: 63 checks, 0 failed} $output]
 } -result {0 1 1 1 1}
 
+test logic-4.2 {dropped fold fails the sequence and the formula} -body {
+    set image [build fold logic_check $checkSources [patched dds_fold_dropped.patch]]
+    set output [logic::run $image +tables=[linear_tables [file join $scratch tables]] +static=40 +trim=16]
+    list [expr {[logic::figure $output check_failures] > 0}] \
+            [regexp {increment 8192, edge 5: code 0, 63 expected} $output] \
+            [regexp {formula: [0-9]+ checks, [1-9][0-9]* failed} $output] \
+            [regexp {monotonic: [0-9]+ checks, 0 failed} $output]
+} -result {1 1 1 1}
+
 test logic-4.3 {frequency that rises at one code step fails the monotonic check alone} -body {
     set image [build check logic_check $checkSources]
     set output [logic::run $image +tables=[linear_tables [file join $scratch tables] 38.5e-6] +static=40 +trim=16]
@@ -157,6 +166,11 @@ test logic-5.2 {synchronous reset fails the reset test} -body {
     list [expr {[logic::figure $output reset_unknowns] > 0}] \
             [regexp {reset check failed at 3\.1 ns: code xxxxxx has 6 unknown bits} $output]
 } -result {1 1}
+
+test logic-5.3 {reset test does not depend on the fold} -body {
+    logic::figure [logic::run [build fold_reset logic_reset $resetSources [patched dds_fold_dropped.patch]]] \
+            reset_unknowns
+} -result 0
 
 file delete -force $scratch
 cleanupTests
