@@ -2,16 +2,19 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 source [file join $circuit::here linearity.tcl]
 
-set calibration [trim::calibrate]
-trim::report $calibration
-set static [dict get $calibration static]
-set trim [dict get $calibration trim]
+# The staircase runs at the codes that the model picks, without the trim's confirming
+# runs, which judge the trim rows in the trim bench. Linearity, the test pin and the
+# model's agreement do not depend on which of two neighbouring codes the trim keeps.
+set tables [model::tables]
+set choice [trim::model_choice $tables]
+set static [dict get $choice static]
+set trim [dict get $choice trim]
+puts "static_code = $static"
+puts "trim_code = $trim"
 
 # In circuit from code 7. The first step waits the start settle and the others the
-# staircase settle, and each proves it as the calibration runs do. The trim confirms its
-# codes in short runs of its own before this staircase, because a staircase that confirmed
-# them would have to run again whenever the trim moves a code, and that doubles the
-# longest run of CI. The test-pin currents are DC currents, so operating points give them.
+# staircase settle, and each proves it as the calibration runs do. The test-pin currents
+# are DC currents, so operating points give them.
 set codes {7 14 21 28 35 42 49 56 63}
 set plan [concat [circuit::plan 7 0] [circuit::plan [lrange $codes 1 end] 0 $circuit::stair_settle]]
 set inCircuit [circuit::ring_run nine_codes $static $trim $plan]
@@ -19,13 +22,13 @@ set onPin [circuit::test_pin nine_codes_pin $trim $codes]
 
 # The same nine codes on the model, timed against the staircase's ngspice run
 set start [clock microseconds]
-set modelled [model::frequencies [dict get $calibration tables] \
+set modelled [model::frequencies $tables \
         [lmap code $codes {list $static $code $trim}]]
 set modelSeconds [expr {([clock microseconds] - $start) / 1e6}]
 set circuitSeconds [dict get $circuit::seconds nine_codes]
 
 # model curve over every code, for the datasheet's plot
-set curve [model::frequencies [dict get $calibration tables] \
+set curve [model::frequencies $tables \
         [lmap code [model::Range 64] {list $static $code $trim}]]
 set lines {}
 foreach code [model::Range 64] frequency $curve {

@@ -190,4 +190,22 @@ test calibrate-1.3 {offsets of the other sign} -body {
 } -result {{{25 10} {28 8}} 28 8}
 
 file delete -force $scratch [file join [temporaryDirectory] sweep.dat]
+test resample-1.1 {values between sweep points lie on the line through them} -body {
+    lmap value [model::resample {0.66 0.74 0.82} {1.0 3.0 4.0} {0.66 0.70 0.74 0.78 0.82}] {
+        format %.3f $value
+    }
+} -result {1.000 2.000 3.000 3.500 4.000}
+
+test resample-1.2 {values past either end follow the two nearest points} -body {
+    lmap value [model::resample {0.66 0.74 0.82} {1.0 3.0 4.0} {0.60 0.86}] {format %.3f $value}
+} -result {-0.500 4.500}
+
+test resample-1.3 {a sweep that does not rise fails} -body {
+    model::resample {0.74 0.66} {3.0 1.0} {0.70}
+} -returnCodes error -result {model: sweep points do not rise at 0.74 V}
+
+test resample-1.4 {a sweep with fewer values than points fails} -body {
+    model::resample {0.66 0.74} {1.0} {0.70}
+} -returnCodes error -match glob -result {*cannot be resampled}
+
 cleanupTests
