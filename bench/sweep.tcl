@@ -90,7 +90,16 @@ set figures [meter::sweep_figures $steps]
 
 # power over the triangle, from the first code change
 set start [lindex $steps 0 0]
-set power [expr {-$vdd * [meter::average $wave i(vdd) $start [expr {$start + 200e-9}]]}]
+set end [expr {$start + 200e-9}]
+set power [expr {-$vdd * [meter::average $wave i(vdd) $start $end]}]
+
+# its split: the ring's core and the dynamic DAC, both fed from TOP, and the rest (the
+# ring's output buffers, the dynamic DAC's dump, the references, the servo and the code
+# buffers, all on VDD)
+set staticCurrent [meter::average $wave i(v.xdut.vsense_static) $start $end]
+set dynamicCurrent [meter::average $wave i(v.xdut.vsense_dynamic) $start $end]
+set ringPower [expr {$vdd * ($staticCurrent - $dynamicCurrent)}]
+set dynamicPower [expr {$vdd * $dynamicCurrent}]
 
 # start-up from the supply at 90 %, before the first code change
 set settled [meter::settling $wave v(out) $threshold 9e-9 [expr {$start - 0.5e-9}] $fHigh 0.01]
@@ -99,6 +108,9 @@ puts [format "f_top_ghz = %.5f" [expr {[dict get $figures f_top] / 1e9}]]
 puts [format "f_bottom_ghz = %.5f" [expr {[dict get $figures f_bottom] / 1e9}]]
 puts [format "slope_step_min_mhz = %.3f" [expr {[dict get $figures slope_step_min] / 1e6}]]
 puts [format "power_mw = %.4f" [expr {$power * 1e3}]]
+puts [format "top_ring_mw = %.4f" [expr {$ringPower * 1e3}]]
+puts [format "top_dynamic_mw = %.4f" [expr {$dynamicPower * 1e3}]]
+puts [format "other_power_mw = %.4f" [expr {($power - $ringPower - $dynamicPower) * 1e3}]]
 puts [format "startup_ns = %.3f" [expr {($settled - 9e-9) * 1e9}]]
 
 # The spare step returns to code 0 after the whole run, so it shows how far the trim's
