@@ -82,6 +82,27 @@ proc model::read_sweep {path} {
     return [list $volts $currents]
 }
 
+# The inner sweeps of a nested DC sweep file, COUNT of them over VOLTS each: a list of
+# current lists
+proc model::split_sweep {path count volts} {
+    lassign [read_sweep $path] points currents
+    set length [llength $volts]
+    if {[llength $points] != $count * $length} {
+        error "model: $path holds [llength $points] points, not $count sweeps of $length"
+    }
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set first [expr {$index * $length}]
+        foreach point [lrange $points $first [expr {$first + $length - 1}]] volt $volts {
+            if {abs($point - $volt) > 1e-6} {
+                error "model: $path sweep [expr {$index + 1}] is at $point V where $volt V was expected"
+            }
+        }
+        lappend result [lrange $currents $first [expr {$first + $length - 1}]]
+    }
+    return $result
+}
+
 # Bench sources for the DC decks: supply, reference current and every code held at 0
 proc model::dc_sources {} {
     set text "Vdd vdd 0 {vdd}\nIref vdd iref 20u\nRiref iref 0 1meg\n"
@@ -95,14 +116,11 @@ proc model::dc_sources {} {
 }
 
 # Control lines that set the codes in SETTING and sweep the top node into NAME.dat
-proc model::dc_sweep {name setting {step {}}} {
+proc model::dc_sweep {name setting} {
     variable folder
     variable dc_low
     variable dc_step
     variable dc_headroom
-    if {$step eq ""} {
-        set step $dc_step
-    }
     set vdd [circuit::setting VDD]
     set text ""
     dict for {prefix value} $setting {
@@ -112,7 +130,7 @@ proc model::dc_sweep {name setting {step {}}} {
             incr bit
         }
     }
-    append text [format "dc Vtop %.4f %.4f %.4f\n" $dc_low [expr {$vdd - $dc_headroom}] $step]
+    append text [format "dc Vtop %.4f %.4f %.4f\n" $dc_low [expr {$vdd - $dc_headroom}] $dc_step]
     append text "wrdata [file join $folder $name.dat] i(Vmeter)\n"
     return $text
 }
@@ -179,37 +197,63 @@ proc model::dc_tables {} {
     circuit::deck model_static "model tables: static DAC current against the top node" $body
     circuit::run model_static
 
-    # IBIAS sinks the static DAC's servo current in the circuit, here a resistor to VDD
-    set body "[dc_sources]$reference"
+    # IBIAS sinks the static DAC's servo current in the circuit, here a resistor to VDD.
+    # Every operating point of this deck needs gmin stepping, so the codes and the trims are
+    # each swept in one nested DC sweep from a select source: SELECT 1 to 6 sets one code
+    # bit alone, 0 none and 7 all, and TRIM_SELECT sets the trim in binary.
+    variable dc_low
+    variable dc_step
+    variable dc_headroom
+    variable trim_step
+    set vdd [circuit::setting VDD]
+    set body [dc_sources]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set body [string map [list "Vcode$bit code$bit 0 0\n" [format \
+                "Bcode%d code%d 0 V = %s * max(min(1, max(0, V(select) - 6)), 1 - min(1, abs(V(select) - %d)))\n" \
+                $bit $bit $vdd [expr {$bit + 1}]]] $body]
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set body [string map [list "Vtrim$bit trim$bit 0 0\n" [format \
+                "Btrim%d trim%d 0 V = %s * (floor((V(trim_select) + 0.5) / %d) - 2 * floor((V(trim_select) + 0.5) / %d))\n" \
+                $bit $bit $vdd [expr {1 << $bit}] [expr {2 << $bit}]]] $body]
+    }
+    if {[regexp {V(code|trim)\d } $body]} {
+        error "model: the DC sources were not all replaced by select sources"
+    }
+    append body "Vselect select 0 0\nRselect select 0 1meg\n"
+    append body "Vtrim_select trim_select 0 $nominal\nRtrim_select trim_select 0 1meg\n"
+    append body $reference
     append body "Ribias vdd ibias 1k\n"
     append body "Xdynamic vdd 0 vbn vcn code0 code1 code2 code3 code4 code5 dynamic dynamic_dac\n"
     append body "Xmux vdd 0 test_en dynamic top test test_mux\n"
+    set high [expr {$vdd - $dc_headroom}]
     append body ".control\n"
-    foreach code {0 1 2 4 8 16 32} {
-        append body [dc_sweep code_$code [dict create code $code trim $nominal]]
-    }
-    for {set trim 0} {$trim < 32} {incr trim} {
-        append body [dc_sweep trim_$trim [dict create code 63 trim $trim] $model::trim_step]
-    }
+    append body [format "dc Vtop %.4f %.4f %.4f Vselect 0 6 1\n" $dc_low $high $dc_step]
+    append body "wrdata [file join $folder codes.dat] i(Vmeter)\n"
+    append body "alter Vselect dc = 7\n"
+    append body [format "dc Vtop %.4f %.4f %.4f Vtrim_select 0 31 1\n" $dc_low $high $trim_step]
+    append body "wrdata [file join $folder trims.dat] i(Vmeter)\n"
     append body ".endc\n"
     circuit::deck model_dynamic "model tables: dynamic DAC current against the top node" $body
     circuit::run model_dynamic
 
     set sweeps {}
     set volts {}
-    foreach name [concat [lmap code {0 1 2 4 8 16 32} {string cat static_ $code}] \
-            [lmap code {0 1 2 4 8 16 32} {string cat code_ $code}]] {
-        lassign [read_sweep [file join $folder $name.dat]] points currents
+    foreach code {0 1 2 4 8 16 32} {
+        lassign [read_sweep [file join $folder static_$code.dat]] points currents
         if {$volts eq ""} {
             set volts $points
         } elseif {[llength $points] != [llength $volts]} {
-            error "model: $name sweeps [llength $points] points, not [llength $volts]"
+            error "model: static_$code sweeps [llength $points] points, not [llength $volts]"
         }
-        dict set sweeps $name $currents
+        dict set sweeps static_$code $currents
     }
-    foreach trim [Range 32] {
-        lassign [read_sweep [file join $folder trim_$trim.dat]] points currents
-        dict set sweeps trim_$trim [resample $points $currents $volts]
+    foreach code {0 1 2 4 8 16 32} currents [split_sweep [file join $folder codes.dat] 7 $volts] {
+        dict set sweeps code_$code $currents
+    }
+    set coarse [grid $dc_low $high $trim_step]
+    foreach trim [Range 32] currents [split_sweep [file join $folder trims.dat] 32 $coarse] {
+        dict set sweeps trim_$trim [resample $coarse $currents $volts]
     }
     set volts [lmap volt $volts {format %.4f $volt}]
 

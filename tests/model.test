@@ -208,4 +208,25 @@ test resample-1.4 {a sweep with fewer values than points fails} -body {
     model::resample {0.66 0.74} {1.0} {0.70}
 } -returnCodes error -match glob -result {*cannot be resampled}
 
+# A nested sweep file in a scratch folder
+proc nested {lines} {
+    set path [file join [tcltest::temporaryDirectory] nested.dat]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test split_sweep-1.1 {inner sweeps come back in order} -body {
+    model::split_sweep [nested {"0.66 1e-5" "0.74 2e-5" "0.66 3e-5" "0.74 4e-5"}] 2 {0.66 0.74}
+} -result {{1e-5 2e-5} {3e-5 4e-5}}
+
+test split_sweep-1.2 {a file short of a sweep fails} -body {
+    model::split_sweep [nested {"0.66 1e-5" "0.74 2e-5" "0.66 3e-5"}] 2 {0.66 0.74}
+} -returnCodes error -match glob -result {*holds 3 points, not 2 sweeps of 2}
+
+test split_sweep-1.3 {an inner sweep at other voltages fails} -body {
+    model::split_sweep [nested {"0.66 1e-5" "0.74 2e-5" "0.74 3e-5" "0.66 4e-5"}] 2 {0.66 0.74}
+} -returnCodes error -match glob -result {*sweep 2 is at 0.74 V where 0.66 V was expected}
+
 cleanupTests
