@@ -115,8 +115,10 @@ findings and where each one is covered now:
      - blocks landing
      - Reset at 37.5 ns and the sweep stopped after its last window, bench time-outs from
        measured times. The converged step and the drawn array took CI to 111 minutes, so
-       the trim is now model-first: the real-number model picks both codes and one or two
-       whole-circuit runs confirm them.
+       the trim is now model-first: the real-number model picks both codes, and in the
+       trim bench one or two whole-circuit runs confirm them. The nine-code and sweep
+       benches run at the model's codes, settles follow the process, and currents come
+       from operating points.
      - CPU-time table in README.md, from the CI log.
    * - R12
      - Every calibration run waited 8 ns for a TOP tail that came from the static gates.
@@ -124,8 +126,9 @@ findings and where each one is covered now:
      - The servo drives the array gates, with no capacitor on VBPS. Its closed-loop time
        constant is 2.2 to 4.7 ns against the 1.5 ns budget, so the settle is measured,
        not assumed (R16).
-     - static_bias bench (loop_time_constant_ns, top_error_pct_dynamic) and the settle
-       table in doc/time_step.md. The 1.5 ns budget is not met.
+     - static_bias bench (loop_time_constant_ns), static_step bench
+       (top_error_pct_dynamic) and the settle tables in doc/time_step.md and
+       doc/stair_settle.md. The 1.5 ns budget is not met.
    * - R13
      - The drawn array would never have been checked: a listed parent hides its child,
        and no kind analog configuration existed.
@@ -155,10 +158,11 @@ findings and where each one is covered now:
        about 10 MHz low.
      - false pass
      - Every counted window is the second of two that must agree within 1 MHz, after a
-       settle taken from the longest measured at the five corners plus 2 ns. The sweep
-       prints its code-0 step against its own trim's f_H (f_top_vs_trim_mhz).
-     - tests/meter.test and tests/circuit.test, the settle table in doc/time_step.md,
-       every trim and nine-code run, f_top_vs_trim_mhz in the sweep bench.
+       settle taken from the longest measured for the run's process plus 2 ns. The sweep
+       prints its code-0 step against the f_H that its trim found (f_top_vs_trim_mhz).
+     - tests/meter.test and tests/circuit.test, the settle tables in doc/time_step.md
+       and doc/stair_settle.md, every trim and nine-code run, f_top_vs_trim_mhz in the
+       sweep bench.
    * - F1
      - A replica held at a fixed 0.10 V rises 19 to 24% by 0.40 V, so no base fits both
        ss_cold and ff_hot.
@@ -181,7 +185,7 @@ findings and where each one is covered now:
      - A large capacitor on VBPS slows the start-up past the 35 ns bias budget.
      - blocks rows
      - No capacitor on VBPS; the loop sets its own speed.
-     - static_bias bench (bias_settle_ns), startup row.
+     - static_step bench (bias_settle_ns), startup row.
    * - F5
      - A crossed-corner miss listed under a row key would make signoff ask for the row's
        removal and fail the run.
