@@ -7,7 +7,7 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 include rtl/rtl.mk
 
 .PHONY: all test unit signoff sweep flow ring-corners crossed-corners time-step plot clean layout layout-plot \
-	spectra datasheet-plots
+	spectra datasheet-plots datasheet
 
 all: rtl
 
@@ -58,6 +58,14 @@ RUN ?= build/signoff/odisweep
 datasheet-plots:
 	tclsh tcl/plot_codes.tcl $(RUN) doc/codes_corners.png
 	tclsh tcl/plot_static.tcl $(RUN) doc/static_corners.png
+
+# Datasheet from the template and a whole sign-off run (both configurations), named by
+# RUN_NAME
+SIGNOFF_RUNS ?= build/signoff
+RUN_NAME ?= the sign-off run in $(SIGNOFF_RUNS)
+datasheet:
+	tclsh tcl/datasheet.tcl doc/datasheet.in $(SIGNOFF_RUNS) "$(RUN_NAME)" > doc/datasheet.md.new
+	mv doc/datasheet.md.new doc/datasheet.md
 
 # Ring bench at all five corners, recorded in doc/ring_corners.md
 ring-corners: layout
