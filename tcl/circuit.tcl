@@ -107,27 +107,32 @@ proc circuit::deck {name title body {method {}} {options {}}} {
     return $path
 }
 
-# Runs a deck in the bench folder, which is also where d_cosim finds its model.
-# Any ngspice error fails the bench.
+# Runs a deck in the bench folder, which is also where d_cosim finds its model. Its
+# standard output goes to NAME.log and its messages to NAME.err, because ngspice writes
+# its notes unbuffered and they would split a printed value. Any ngspice error in either
+# fails the bench. Returns the standard output.
 proc circuit::run {name} {
     variable runs
     variable seconds
     set folder [setting DIR]
     set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
     set here [pwd]
     cd $folder
     set start [clock microseconds]
-    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    set failed [catch {exec ngspice -b $name.sp > $log 2> $messages} message]
     dict set seconds $name [expr {([clock microseconds] - $start) / 1e6}]
     cd $here
     if {$failed} {
-        error "circuit: ngspice failed on $name ($message); see $log"
+        error "circuit: ngspice failed on $name ($message); see $log and $messages"
     }
     incr runs
     set text [read_file $log]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|unable to open} $line]} {
-            error "circuit: $name: [string trim $line]; see $log"
+    foreach path [list $log $messages] {
+        foreach line [split [read_file $path] \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|unable to open} $line]} {
+                error "circuit: $name: [string trim $line]; see $path"
+            }
         }
     }
     return $text
