@@ -18,7 +18,7 @@ puts "trim_code = $trim"
 set codes {7 14 21 28 35 42 49 56 63}
 set plan [concat [circuit::plan 7 0] [circuit::plan [lrange $codes 1 end] 0 $circuit::stair_settle]]
 set inCircuit [circuit::ring_run nine_codes $static $trim $plan]
-set onPin [circuit::test_pin nine_codes_pin $trim $codes]
+set onPin [circuit::test_pin nine_codes_pin $trim 7 63 7]
 
 # The same nine codes on the model, timed against the staircase's ngspice run
 set start [clock microseconds]

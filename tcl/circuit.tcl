@@ -310,64 +310,64 @@ proc circuit::ring_run {name static trim plan {maxStep {}}} {
     return $result
 }
 
-# Test-pin currents at CODES, with the test mux on and the pin held at VOLTS, one voltage
-# for every code or one for each. These are DC currents, so one operating point a code
-# serves. The deck holds the reference, the dynamic DAC and the mux alone, because the
-# ring and the static servo make every operating point of the whole circuit slow to find,
-# and IBIAS, which the servo sinks in the circuit, goes to VDD through 1 kohm instead.
-# Returns the current into the pin at each code.
-proc circuit::test_pin {name trim codes {volts 0.6}} {
-    if {[llength $volts] == 1} {
-        set volts [lrepeat [llength $codes] $volts]
-    } elseif {[llength $volts] != [llength $codes]} {
-        error "circuit: [llength $volts] test-pin voltages for [llength $codes] codes"
+# Test-pin currents at the codes FIRST to LAST by STEP, with the test mux on and the pin
+# held through its 50 ohm at a voltage that runs linearly from LOW at the first code to
+# HIGH at the last. These are DC currents, so one DC sweep gives them. A select source sets
+# the code bits and the pin voltage, so each point starts from the last one, because every
+# fresh operating point of this deck needs gmin stepping. The deck holds the reference, the
+# dynamic DAC and the mux alone, and IBIAS, which the static servo sinks in the circuit,
+# goes to VDD through 1 kohm. Returns the current into the pin at each code.
+proc circuit::test_pin {name trim first last step {low 0.6} {high {}}} {
+    if {$high eq ""} {
+        set high $low
+    }
+    if {$step <= 0 || $last < $first || ($last - $first) % $step} {
+        error "circuit: codes $first to $last by $step are not a sweep"
     }
     set vdd [setting VDD]
+    set span [expr {max($last - $first, 1)}]
     set body "Vdd vdd 0 {vdd}\nIref vdd iref 20u\nRiref iref 0 1meg\nRibias vdd ibias 1k\n"
     set bit 0
     foreach level [bits $trim 5] {
         append body "Vtrim$bit trim$bit 0 [expr {$level ? "{vdd}" : 0}]\n"
         incr bit
     }
+    append body "Vselect select 0 $first\nRselect select 0 1meg\n"
     for {set bit 0} {$bit < 6} {incr bit} {
-        append body "Vcode$bit code$bit 0 0\n"
+        append body [format "Bcode%d code%d 0 V = %s * (floor((V(select) + 0.5) / %d) - 2 * floor((V(select) + 0.5) / %d))\n" \
+                $bit $bit $vdd [expr {1 << $bit}] [expr {2 << $bit}]]
     }
-    append body "Vtesten test_en 0 {vdd}\nVtest test_drive 0 0.6\nRtest test_drive test_sense 50\n"
+    append body [format "Bpin test_drive 0 V = %.6f + %.6f * (V(select) - %d) / %d\n" \
+            $low [expr {$high - $low}] $first $span]
+    append body "Vtesten test_en 0 {vdd}\nRtest test_drive test_sense 50\n"
     append body "Vitest test_sense test 0\nVtop top 0 0.9\n"
     append body "Xreference vdd 0 iref trim0 trim1 trim2 trim3 trim4 ibias vbn vcn reference_mirror\n"
     append body "Xdynamic vdd 0 vbn vcn code0 code1 code2 code3 code4 code5 dynamic dynamic_dac\n"
     append body "Xmux vdd 0 test_en dynamic top test test_mux\n"
-    append body "\n.control\n"
-    foreach code $codes level $volts {
-        set bit 0
-        foreach value [bits $code 6] {
-            append body "alter Vcode$bit dc = [expr {$value ? $vdd : 0}]\n"
-            incr bit
-        }
-        append body "alter Vtest dc = [format %.6f $level]\nop\nprint i(vitest)\n"
-    }
-    append body ".endc\n"
-    deck $name "$name: trim $trim, test pin, codes [lindex $codes 0] to [lindex $codes end]" $body gear
-    set log [run $name]
+    set data [file join [setting DIR] $name.dat]
+    append body "\n.control\ndc Vselect $first $last $step\nwrdata $data i(vitest)\n.endc\n"
+    deck $name "$name: trim $trim, test pin, codes $first to $last by $step" $body gear
+    run $name
 
-    set currents [printed $log i(vitest)]
-    if {[llength $currents] != [llength $codes]} {
-        error "circuit: $name printed [llength $currents] test-pin currents for [llength $codes] codes"
+    set codes {}
+    set currents {}
+    foreach line [split [read_file $data] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![meter::is_number [lindex $line 0]]
+                || ![meter::is_number [lindex $line 1]]} {
+            error "circuit: $data has a line that is not two numbers: \"[string trim $line]\""
+        }
+        lappend codes [expr {round([lindex $line 0])}]
+        lappend currents [expr {double([lindex $line 1])}]
+    }
+    set expected {}
+    for {set code $first} {$code <= $last} {incr code $step} {
+        lappend expected $code
+    }
+    if {$codes ne $expected} {
+        error "circuit: $name swept codes [lrange $codes 0 3]... where $first to $last by $step were set"
     }
     return $currents
-}
-
-# Values that ngspice's print wrote under NAME in a log, in order. A value that is not
-# a number fails.
-proc circuit::printed {log name} {
-    set pattern "^[string map {( \\( ) \\)} $name] = (.*)\$"
-    set values {}
-    foreach {line value} [regexp -all -inline -line $pattern $log] {
-        set value [string trim $value]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "circuit: a printed line reads \"[string trim $line]\""
-        }
-        lappend values [expr {double($value)}]
-    }
-    return $values
 }

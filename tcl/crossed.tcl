@@ -3,13 +3,12 @@
 package require Tcl 8.6
 package provide crossed 1.0
 
-namespace eval crossed {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+source [file join [file dirname [file normalize [info script]]] meter.tcl]
+
+namespace eval crossed {}
 
 # Every "name = value" line of a run log, the last value of a name kept
 proc crossed::figures {log} {
-    variable number
     if {![file isfile $log]} {
         error "crossed: no log at $log"
     }
@@ -29,12 +28,11 @@ proc crossed::figures {log} {
 }
 
 proc crossed::figure {figures name} {
-    variable number
     if {![dict exists $figures $name]} {
         error "crossed: figure $name is missing"
     }
     set value [dict get $figures $name]
-    if {![regexp $number $value]} {
+    if {![meter::is_number $value]} {
         error "crossed: figure $name reads \"$value\", not a number"
     }
     return $value

@@ -11,6 +11,12 @@ namespace eval meter {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+# A finite number as ngspice writes it
+proc meter::is_number {text} {
+    variable number
+    regexp $number $text
+}
+
 # Reading
 
 proc meter::load {file} {

@@ -54,11 +54,6 @@ proc model::write_table {path volts columns} {
     circuit::write_file $path $text
 }
 
-# A finite number as ngspice writes it
-proc model::Number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 # Two-column DC sweep file written by wrdata: sweep value and one current
 proc model::read_sweep {path} {
     if {![file isfile $path]} {
@@ -70,7 +65,7 @@ proc model::read_sweep {path} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != 2 || ![Number [lindex $line 0]] || ![Number [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![meter::is_number [lindex $line 0]] || ![meter::is_number [lindex $line 1]]} {
             error "model: $path has a line that is not two numbers: \"[string trim $line]\""
         }
         lappend volts [lindex $line 0]

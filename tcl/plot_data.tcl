@@ -1,14 +1,11 @@
 # Reading run folders for the plots, and running gnuplot
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] meter.tcl]
 
 namespace eval plotdata {
     # the corners of the locked limits, in plotting order
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
-}
-
-proc plotdata::Number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 proc plotdata::read_file {path} {
@@ -30,7 +27,7 @@ proc plotdata::log_value {path name} {
             if {$found ne ""} {
                 error "plot: $path gives $name twice"
             }
-            if {![Number $value]} {
+            if {![meter::is_number $value]} {
                 error "plot: $path has \"[string trim $line]\", not a number"
             }
             set found $value
@@ -55,7 +52,7 @@ proc plotdata::read_rows {path count} {
             error "plot: $path line $number is not $count numbers: \"[string trim $line]\""
         }
         foreach value $line {
-            if {![Number $value]} {
+            if {![meter::is_number $value]} {
                 error "plot: $path line $number has \"$value\" for a number"
             }
         }

@@ -1,16 +1,13 @@
 # Spectra of the swept carrier and of the sub-carrier code from the clock periods of a model run
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] meter.tcl]
 
 namespace eval spectrum {
     variable pi [expr {acos(-1.0)}]
 
     # Levels below this read as the floor rather than minus infinity
     variable floor_db -300.0
-}
-
-proc spectrum::Number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 proc spectrum::power_of_two {count} {
@@ -41,7 +38,7 @@ proc spectrum::read_steps {path} {
         }
         lassign $line time code frequency volts
         foreach value [list $time $code $frequency $volts] {
-            if {![Number $value]} {
+            if {![meter::is_number $value]} {
                 error "spectrum: $path line $number has \"$value\" for a number"
             }
         }

@@ -60,22 +60,11 @@ proc trim::model_spans {tables static} {
     }
 }
 
-# Confirming run: the whole circuit through PLAN, which starts with a counted step at code
-# 0 and holds a counted step at code 63. Code 0 carries no dynamic current, so it gives
-# f_H, and code 63 gives the span.
-proc trim::confirm {static trim plan} {
-    set steps [circuit::ring_run trim_${static}_$trim $static $trim $plan]
-    set high [lindex $steps 0]
-    set low {}
-    foreach step $steps {
-        if {[dict get $step code] == 63 && ![dict get $step test_enable] && [dict get $step frequency] ne ""} {
-            set low $step
-            break
-        }
-    }
-    if {[dict get $high code] != 0 || [dict get $high frequency] eq "" || $low eq ""} {
-        error "trim: a confirming plan must start with a counted step at code 0 and count code 63"
-    }
+# Confirming run: the whole circuit at code 0, which carries no dynamic current and so
+# gives f_H, then at code 63, which gives the span
+proc trim::confirm {static trim} {
+    set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
+    lassign [circuit::ring_run trim_${static}_$trim $static $trim $plan] high low
     return [dict create static $static trim $trim \
             f_high [dict get $high frequency] \
             span [expr {[dict get $high frequency] - [dict get $low frequency]}] \
@@ -112,7 +101,6 @@ proc trim::model_choice {tables} {
 proc trim::calibrate {} {
     variable f_high
     variable span
-    set plan [concat [circuit::plan 0] [circuit::plan 63 0 $circuit::step_settle]]
     set tables [model::tables]
 
     set choice [model_choice $tables]
@@ -123,7 +111,7 @@ proc trim::calibrate {} {
     set model [dict create static $static trim $trim \
             f_high [dict get $choice f_high] span [dict get $choice span]]
 
-    set first [confirm $static $trim $plan]
+    set first [confirm $static $trim]
     set chosen $first
     set runs 1
     set highOffset [expr {[dict get $first f_high] - [lindex $highs $static]}]
@@ -134,7 +122,7 @@ proc trim::calibrate {} {
     }
     set nextTrim [nearest $spans $span $spanOffset]
     if {$nextStatic != $static || $nextTrim != $trim} {
-        set second [confirm $nextStatic $nextTrim $plan]
+        set second [confirm $nextStatic $nextTrim]
         incr runs
         if {[score $second] <= [score $first]} {
             set chosen $second

@@ -30,20 +30,6 @@ test transient-1.1 {the transient caps the step at the common maximum} -body {
     circuit::transient 24.3e-9
 } -result "tran 1p 2.43e-08 0 [format %.6g $circuit::max_step]"
 
-test printed-1.1 {printed values come back in order} -body {
-    lmap value [circuit::printed "i(vitest) = 8.924e-06\nother = 1\ni(vitest) = 1.7839e-05\n" i(vitest)] {
-        format %.4g $value
-    }
-} -result {8.924e-06 1.784e-05}
-
-test printed-1.2 {a garbled value fails} -body {
-    circuit::printed "i(vitest) = 8.924e-06\ni(vitest) = nan\n" i(vitest)
-} -returnCodes error -match glob -result {*i(vitest) = nan*}
-
-test printed-1.3 {a log without the name gives nothing} -body {
-    circuit::printed "v(top) = 0.9\n" i(vitest)
-} -result {}
-
 # Settles of a fresh interpreter under a process, in ns
 proc settles {process} {
     set script "source [list [file join $::root tcl circuit.tcl]]

@@ -127,31 +127,40 @@ test score-1.1 {larger of the two errors over their limits} -body {
     list [trim::score {f_high 4.26e9 span 505e6}] [trim::score {f_high 4.252e9 span 475e6}]
 } -result {0.5 1.0}
 
-# Confirming run on a stand-in for ngspice: steps of {code test_enable frequency}
-proc fake_run {steps} {
-    proc ::circuit::ring_run {name static trim plan} [list lmap step $steps {
-        lassign $step code enable frequency
-        dict create code $code test_enable $enable frequency $frequency \
-                i_static 6e-4 i_dynamic 1e-4 v_top 0.9
-    }]
+# Confirming run on a stand-in for ngspice that answers each step of the plan it is given
+# from FREQUENCIES, a dict from code to frequency, and keeps the plan
+proc fake_run {frequencies} {
+    set ::frequencies $frequencies
+    proc ::circuit::ring_run {name static trim plan} {
+        set ::plan $plan
+        lmap step $plan {
+            lassign $step code enable
+            dict create code $code test_enable $enable frequency [dict get $::frequencies $code] \
+                    i_static 6e-4 i_dynamic 1e-4 v_top 0.9
+        }
+    }
 }
 
-test confirm-1.1 {f_H from code 0, span from the counted code 63 in circuit} -body {
-    fake_run {{0 0 4.25e9} {7 0 4.19e9} {63 0 3.76e9} {63 1 {}}}
-    set result [trim::confirm 30 18 {}]
+test confirm-1.1 {f_H from code 0, span from code 63} -body {
+    fake_run {0 4.25e9 63 3.76e9}
+    set result [trim::confirm 30 18]
     list [dict get $result f_high] [format %.0f [dict get $result span]] \
             [format %.1f [expr {[dict get $result i_top] * 1e6}]]
 } -result {4.25e9 490000000 500.0}
 
-test confirm-1.2 {code 63 on the test pin alone does not count} -body {
-    fake_run {{0 0 4.25e9} {63 1 3.7e9}}
-    trim::confirm 30 18 {}
-} -returnCodes error -match glob -result {trim: a confirming plan must start*}
+test confirm-1.2 {code 0 from the start settle, then code 63 after the step settle, both counted} -body {
+    fake_run {0 4.25e9 63 3.76e9}
+    trim::confirm 30 18
+    lmap step $::plan {
+        lassign $step code enable settle length counted
+        list $code $enable [expr {$settle == ($code ? $circuit::step_settle : $circuit::settle)}] $counted
+    }
+} -result {{0 0 1 1} {63 0 1 1}}
 
-test confirm-1.3 {a plan that does not start at code 0 fails} -body {
-    fake_run {{63 0 3.76e9} {0 0 4.25e9}}
-    trim::confirm 30 18 {}
-} -returnCodes error -match glob -result {trim: a confirming plan must start*}
+test confirm-1.3 {a lower frequency at code 0 gives a negative span, not a swapped one} -body {
+    fake_run {0 3.76e9 63 4.25e9}
+    format %.0f [dict get [trim::confirm 30 18] span]
+} -result -490000000
 
 # Model-first trim against a stand-in: the model puts f_H at 4.0 GHz + 10 MHz a static
 # code and the span at 400 MHz + 10 MHz a trim code, and the transistors differ by OFFSETS.
@@ -164,7 +173,7 @@ proc stand_in {highOffset spanOffset} {
     proc ::trim::model_spans {tables static} {
         lmap code [model::Range 32] {expr {400e6 + 10e6 * $code}}
     }
-    proc ::trim::confirm {static trim plan} [string map [list HIGH $highOffset SPAN $spanOffset] {
+    proc ::trim::confirm {static trim} [string map [list HIGH $highOffset SPAN $spanOffset] {
         lappend ::confirmed [list $static $trim]
         dict create static $static trim $trim f_high [expr {4.0e9 + 10e6 * $static + HIGH}] \
                 span [expr {400e6 + 10e6 * $trim + SPAN}] i_top 5e-4 v_top 0.9
