@@ -13,6 +13,11 @@ namespace eval circuit {
     variable max_step 3e-12
     variable options "reltol=1e-4"
 
+    # DC decks: the first Newton attempt of every point of these sweeps fails and gmin
+    # stepping finds it, so they skip the attempt, which gives the same currents for a
+    # quarter less time
+    variable dc_options "reltol=1e-4 noopiter"
+
     # Calibration and nine-code steps: settling after the start, after a full-scale code
     # step and after a 7-code staircase step, then two windows back to back that must agree
     # within the tolerance. Each step ends 0.2 ns after its last window, because bit skew can
@@ -312,12 +317,17 @@ proc circuit::ring_run {name static trim plan {maxStep {}}} {
 
 # Test-pin currents at the codes FIRST to LAST by STEP, with the test mux on and the pin
 # held through its 50 ohm at a voltage that runs linearly from LOW at the first code to
-# HIGH at the last. These are DC currents, so one DC sweep gives them. A select source sets
-# the code bits and the pin voltage, so each point starts from the last one, because every
-# fresh operating point of this deck needs gmin stepping. The deck holds the reference, the
-# dynamic DAC and the mux alone, and IBIAS, which the static servo sinks in the circuit,
-# goes to VDD through 1 kohm. Returns the current into the pin at each code.
+# HIGH at the last. These are DC currents, so one DC sweep gives them. The deck holds the
+# reference, the dynamic DAC and the mux alone, and IBIAS, which the static servo sinks in
+# the circuit, goes to VDD through 1 kohm. Returns the current into the pin at each code.
+#
+# A select source sets the code and the pin voltage. Between two neighbouring codes each
+# changing bit ramps over the second half of the interval, which a sweep of every code
+# crosses in eighths, so most points start near the last one. Bits that jumped would need
+# gmin stepping at every code, which takes twice as long for 64 codes and the same
+# currents. A sweep with gaps between its codes jumps, because it has few points.
 proc circuit::test_pin {name trim first last step {low 0.6} {high {}}} {
+    variable dc_options
     if {$high eq ""} {
         set high $low
     }
@@ -333,9 +343,14 @@ proc circuit::test_pin {name trim first last step {low 0.6} {high {}}} {
         incr bit
     }
     append body "Vselect select 0 $first\nRselect select 0 1meg\n"
+    set code "floor(V(select))"
+    set blend "min(1, max(0, 2 * (V(select) - $code) - 1))"
     for {set bit 0} {$bit < 6} {incr bit} {
-        append body [format "Bcode%d code%d 0 V = %s * (floor((V(select) + 0.5) / %d) - 2 * floor((V(select) + 0.5) / %d))\n" \
-                $bit $bit $vdd [expr {1 << $bit}] [expr {2 << $bit}]]
+        set now [format "(floor((%s + 0.5) / %d) - 2 * floor((%s + 0.5) / %d))" \
+                $code [expr {1 << $bit}] $code [expr {2 << $bit}]]
+        set next [format "(floor((%s + 1.5) / %d) - 2 * floor((%s + 1.5) / %d))" \
+                $code [expr {1 << $bit}] $code [expr {2 << $bit}]]
+        append body "Bcode$bit code$bit 0 V = $vdd * ($now + ($next - $now) * $blend)\n"
     }
     append body [format "Bpin test_drive 0 V = %.6f + %.6f * (V(select) - %d) / %d\n" \
             $low [expr {$high - $low}] $first $span]
@@ -345,12 +360,12 @@ proc circuit::test_pin {name trim first last step {low 0.6} {high {}}} {
     append body "Xdynamic vdd 0 vbn vcn code0 code1 code2 code3 code4 code5 dynamic dynamic_dac\n"
     append body "Xmux vdd 0 test_en dynamic top test test_mux\n"
     set data [file join [setting DIR] $name.dat]
-    append body "\n.control\ndc Vselect $first $last $step\nwrdata $data i(vitest)\n.endc\n"
-    deck $name "$name: trim $trim, test pin, codes $first to $last by $step" $body gear
+    set increment [expr {$step == 1 ? 0.125 : $step}]
+    append body "\n.control\ndc Vselect $first $last $increment\nwrdata $data i(vitest)\n.endc\n"
+    deck $name "$name: trim $trim, test pin, codes $first to $last by $step" $body gear $dc_options
     run $name
 
-    set codes {}
-    set currents {}
+    set found [dict create]
     foreach line [split [read_file $data] \n] {
         if {[string trim $line] eq ""} {
             continue
@@ -359,15 +374,17 @@ proc circuit::test_pin {name trim first last step {low 0.6} {high {}}} {
                 || ![meter::is_number [lindex $line 1]]} {
             error "circuit: $data has a line that is not two numbers: \"[string trim $line]\""
         }
-        lappend codes [expr {round([lindex $line 0])}]
-        lappend currents [expr {double([lindex $line 1])}]
+        set select [lindex $line 0]
+        if {abs($select - round($select)) < 1e-6} {
+            dict set found [expr {round($select)}] [expr {double([lindex $line 1])}]
+        }
     }
-    set expected {}
+    set currents {}
     for {set code $first} {$code <= $last} {incr code $step} {
-        lappend expected $code
-    }
-    if {$codes ne $expected} {
-        error "circuit: $name swept codes [lrange $codes 0 3]... where $first to $last by $step were set"
+        if {![dict exists $found $code]} {
+            error "circuit: $name has no point at code $code"
+        }
+        lappend currents [dict get $found $code]
     }
     return $currents
 }

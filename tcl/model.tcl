@@ -189,7 +189,8 @@ proc model::dc_tables {} {
         append body [dc_sweep static_$code [dict create static $code]]
     }
     append body ".endc\n"
-    circuit::deck model_static "model tables: static DAC current against the top node" $body
+    circuit::deck model_static "model tables: static DAC current against the top node" $body \
+            $circuit::method $circuit::dc_options
     circuit::run model_static
 
     # IBIAS sinks the static DAC's servo current in the circuit, here a resistor to VDD.
@@ -229,7 +230,8 @@ proc model::dc_tables {} {
     append body [format "dc Vtop %.4f %.4f %.4f Vtrim_select 0 31 1\n" $dc_low $high $trim_step]
     append body "wrdata [file join $folder trims.dat] i(Vmeter)\n"
     append body ".endc\n"
-    circuit::deck model_dynamic "model tables: dynamic DAC current against the top node" $body
+    circuit::deck model_dynamic "model tables: dynamic DAC current against the top node" $body \
+            $circuit::method $circuit::dc_options
     circuit::run model_dynamic
 
     set sweeps {}
