@@ -53,16 +53,16 @@ $(RTL_BUILD)/triangle.vvp: model/triangle_bench.sv model/odisweep_model.sv rtl/s
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s triangle_bench -o $@ $^
 
-# Datasheet plots from the nine-code and trim runs of a sign-off run folder (needs gnuplot)
-RUN ?= build/signoff/odisweep
-datasheet-plots:
-	tclsh tcl/plot_codes.tcl $(RUN) doc/codes_corners.png
-	tclsh tcl/plot_static.tcl $(RUN) doc/static_corners.png
-
-# Datasheet from the template and a whole sign-off run (both configurations), named by
-# RUN_NAME
+# Datasheet plots from the nine-code and trim runs of a sign-off run folder (needs gnuplot),
+# and the name of that run for their titles and the datasheet
 SIGNOFF_RUNS ?= build/signoff
+RUN ?= $(SIGNOFF_RUNS)/odisweep
 RUN_NAME ?= the sign-off run in $(SIGNOFF_RUNS)
+datasheet-plots:
+	tclsh tcl/plot_codes.tcl $(RUN) doc/codes_corners.png "$(RUN_NAME)"
+	tclsh tcl/plot_static.tcl $(RUN) doc/static_corners.png "$(RUN_NAME)"
+
+# Datasheet from the template and a whole sign-off run (both configurations)
 datasheet:
 	tclsh tcl/datasheet.tcl doc/datasheet.in $(SIGNOFF_RUNS) "$(RUN_NAME)" > doc/datasheet.md.new
 	mv doc/datasheet.md.new doc/datasheet.md

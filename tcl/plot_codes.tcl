@@ -51,7 +51,10 @@ proc plotcodes::corner {folder} {
             static [plotdata::log_value $log static_code] trim [plotdata::log_value $log trim_code]
 }
 
-proc plotcodes::main {run image} {
+proc plotcodes::main {run image {label {}}} {
+    if {$label eq ""} {
+        set label $run
+    }
     set folder [file join $run spec nine_codes]
     set work [file join [plotdata::scratch] plot_codes.[pid]]
     file mkdir $work
@@ -75,7 +78,7 @@ proc plotcodes::main {run image} {
         }
         plotdata::gnuplot "set terminal pngcairo noenhanced size 720,450 font ',10'
 set output '$image'
-set title 'Frequency against dynamic code after the trim, nine_codes runs in $run'
+set title 'f against dynamic code after the trim, $label'
 set xlabel 'dynamic code'
 set ylabel 'frequency (GHz)'
 set xrange \[0:63\]
@@ -89,10 +92,10 @@ plot [join $plots {, }]" $image $work
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv run image
+    lassign $argv run image label
     if {$image eq ""} {
-        puts stderr "usage: tclsh tcl/plot_codes.tcl RUN_FOLDER PNG"
+        puts stderr "usage: tclsh tcl/plot_codes.tcl RUN_FOLDER PNG ?RUN_NAME?"
         exit 2
     }
-    plotcodes::main $run $image
+    plotcodes::main $run $image $label
 }

@@ -37,7 +37,10 @@ proc plotstatic::corner {folder} {
     dict create rows $rows static $chosen frequency [lindex $rows $index 1]
 }
 
-proc plotstatic::main {run image} {
+proc plotstatic::main {run image {label {}}} {
+    if {$label eq ""} {
+        set label $run
+    }
     variable f_high
     set folder [file join $run spec trim]
     set work [file join [plotdata::scratch] plot_static.[pid]]
@@ -60,7 +63,7 @@ proc plotstatic::main {run image} {
         }
         plotdata::gnuplot "set terminal pngcairo noenhanced size 720,450 font ',10'
 set output '$image'
-set title 'f_H against static code at dynamic code 0 from the model, trim runs in $run'
+set title 'f_H against static code at code 0 (model), $label'
 set xlabel 'static code'
 set ylabel 'f_H (GHz)'
 set xrange \[0:63\]
@@ -75,10 +78,10 @@ plot [join $plots {, }], [expr {$f_high / 1e9}] with lines lc rgb 'black' dt 2 t
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv run image
+    lassign $argv run image label
     if {$image eq ""} {
-        puts stderr "usage: tclsh tcl/plot_static.tcl RUN_FOLDER PNG"
+        puts stderr "usage: tclsh tcl/plot_static.tcl RUN_FOLDER PNG ?RUN_NAME?"
         exit 2
     }
-    plotstatic::main $run $image
+    plotstatic::main $run $image $label
 }
