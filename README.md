@@ -6,7 +6,8 @@ static PMOS DAC sources the current that sets the top frequency f_H = 4.25 GHz, 
 NMOS dynamic DAC sinks part of it under a 6-bit triangular sub-carrier code, so the carrier
 sweeps 500 MHz down from f_H and back. The dynamic DAC runs from its own trimmed reference, so
 the span follows the 5-bit trim and not the static code. Every device is sg13_lv, on one 1.14
-to 1.26 V rail, over -20 to 85 C.
+to 1.26 V rail, over -20 to 85 C. The integrator's view (pins, conditions, trimming, results
+over the corners, power) is doc/datasheet.md.
 
 ```
  IREF 20 uA ──► reference_mirror ─IBIAS─► static_dac ──────────────┐ sources
@@ -22,78 +23,99 @@ biases its array from a servo: a 44-unit replica carries IBIAS, and an amplifier
 array gate bias VBPS so that the replica's drain follows V_TOP, so each unit keeps its share
 at any headroom. The dynamic DAC's unit array is drawn (layout/dynamic_dac_array.py) and every
 bench simulates it extracted. The sub-carrier logic runs beside the transistors through
-ngspice's d_cosim. A real-number SystemVerilog model (model/) solves the top node from block
-runs at the bench's corner, and the trim routine picks its codes on it and confirms them on
-transistors.
+ngspice's d_cosim, and is taken through the stock OpenROAD flow on its own. A real-number
+SystemVerilog model (model/) solves the top node from block runs at the bench's corner, and
+the trim routine picks its codes on it.
 
 ## Results
 
-Figures from the clean-clone `bash .ci/run` of commit 64dc346 (its `make test`, both
+Figures from the clean-clone `bash .ci/run` of commit aa5ca9e (its `make test`, both
 `signoff run`s). The static DAC, reference mirror, test mux and ring are schematics with
 estimated wire loads, and the dynamic DAC's unit array is extracted (capacitance only) in
-every bench. Limits are the specification's. Later commits change the static bias bench's
-time-out and documents only.
+every bench. Limits are the specification's. doc/datasheet.md gives every row with its least,
+tt and greatest value, generated from the same run. Later commits change documents and the
+plot scripts only.
 
-That run ended in SIGNOFF FAIL for one reason: four of the five static bias runs (ss_cold,
-ss_hot, ff_cold, ff_hot) were stopped by their 30-minute time-out in the deck's last transient,
-because forty runs shared eight cores, so bias_stability had no value there. The time-out is
-now 90 minutes. The CI of the present commit was started but not run to its end in the time
-available, so the SIGNOFF OPEN that these figures point to is not yet shown by a run. Every
-other row passed or is on signoff/pending. The phase margins at the four other corners come
-from `signoff sim signoff/odisweep.toml static_bias` runs (schematic, doc/design_failures.md):
-49.9 (ss_cold), 53.8 (ss_hot), 57.3 (ff_cold) and 58.7 degrees (ff_hot), and the ss_cold
-figure was read again on this commit.
+Both configurations ended in SIGNOFF PASS: every row of signoff/odisweep.toml at every
+corner, its three planted faults caught, and DRC, LVS, extraction, array_dnl and the layout
+fault of signoff/dynamic_dac_array.toml. The one item still open is the CI time, which is a
+plan budget and not a check (ci_budget in signoff/pending, which CI prints).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| fh_reach, f_H error after trim | at most 20 MHz | 4.2 | 11.5 (ff_cold) | met at every corner |
-| span after trim | 475 to 525 MHz | 498.5 | 494.7 (ff_hot) to 503.8 (ff_cold) | met at every corner |
-| span error (stretch) | at most 10 MHz | 1.5 | 5.3 (ff_hot) | met at every corner |
-| INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.107 worst | | met |
-| DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.123 worst | | met |
-| linearity, nine codes | at most 15 MHz | 1.67 | 2.55 (ss_hot) | met at every corner |
-| test mode, nine codes | at most 2% | 0.25 | 0.53 (ss_hot) | met at every corner |
-| model agreement, nine codes | at most 15 MHz | 1.76 | 2.41 (ff_cold) | met at every corner |
+| fh_reach, f_H error after trim | at most 20 MHz | 4.05 | 11.45 (ff_cold) | met at every corner |
+| span after trim | 475 to 525 MHz | 498.6 | 494.7 (ff_hot) to 503.8 (ff_cold) | met at every corner |
+| span error (stretch) | at most 10 MHz | 1.40 | 5.32 (ff_hot) | met at every corner |
+| INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.127 worst | | met |
+| DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.126 worst | | met |
+| linearity, nine codes | at most 15 MHz | 1.64 | 2.60 (ss_hot) | met at every corner |
+| test mode, nine codes | at most 2% | 0.082 | 0.174 (ss_hot) | met at every corner |
+| model agreement, nine codes | at most 15 MHz | 1.90 | 2.45 (ff_cold) | met at every corner |
 | sweep f_top | at most 4.275 GHz | 4.2459 | 4.2568 (ss_cold) | met at every corner |
-| sweep f_bottom | at least 3.70 GHz | 3.7473 | 3.7349 (ff_cold) | met at every corner |
+| sweep f_bottom | at least 3.70 GHz | 3.7473 | 3.7473 (tt) | met at every corner |
 | sweep slope step (monotonic) | at least 0 MHz | 116.2 | 113.9 (ss_hot) | met at every corner |
 | power, tt, modulating | at most 2.4 mW | 1.977 | | met |
-| start-up | at most 50 ns | 20.2 | 30.2 (ss_cold) | met at every corner |
-| bias_stability, static bias loop phase margin | at least 45 degrees | 54.6 | 49.9 (ss_cold) | met at tt in this run, see below |
-| array_dnl, extracted array alone, 20 samples | at most 0.5 LSB | 0.127 | 0.148 (ss_cold) | met (CI runs tt; ss_cold and ff_hot from doc/dynamic_dac_array.md) |
-| logic bench, reset, flow and slack | 0 failures, 0 ns | | | not built |
+| start-up | at most 50 ns | 20.7 | 30.0 (ss_cold) | met at every corner |
+| bias_stability, static bias loop phase margin | at least 45 degrees | 54.6 | 49.9 (ss_cold) | met at every corner |
+| logic bench, failed checks | 0 | 0 | | met |
+| logic reset, unknown outputs | 0 | 0 | | met |
+| flow, route violations | 0 | 0 | | met |
+| slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.295 (slow), 0.107 (fast) | | met |
+| array_dnl, extracted array alone, 20 samples at tt | at most 0.5 LSB | 0.127 worst | | met |
 
 The trim at each corner, from the same run (trim bench):
 
-| Corner | Static code | Trim code | f_H (GHz) | I_TOP (uA) | V_TOP (V) | Confirming runs | Model f_H offset (MHz) |
-|---|---|---|---|---|---|---|---|
-| tt | 30 | 18 | 4.2458 | 492.5 | 0.938 | 1 | 1.9 |
-| ss_cold | 51 | 26 | 4.2576 | 540.1 | 1.034 | 1 | -1.2 |
-| ss_hot | 43 | 25 | 4.2500 | 523.8 | 1.025 | 1 | 1.3 |
-| ff_cold | 18 | 12 | 4.2385 | 464.9 | 0.859 | 2 | -1.2 |
-| ff_hot | 12 | 10 | 4.2559 | 437.6 | 0.823 | 1 | 1.1 |
+| Corner | Static code | Trim code | f_H (GHz) | Span (MHz) | I_TOP (uA) | V_TOP (V) | Confirming runs | Model f_H offset (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 18 | 4.2460 | 498.6 | 492.5 | 0.938 | 1 | 2.0 |
+| ss_cold | 51 | 26 | 4.2576 | 500.1 | 540.1 | 1.034 | 1 | -1.2 |
+| ss_hot | 43 | 25 | 4.2500 | 497.1 | 523.8 | 1.025 | 1 | 1.3 |
+| ff_cold | 18 | 12 | 4.2386 | 503.8 | 464.9 | 0.859 | 2 | -1.1 |
+| ff_hot | 12 | 10 | 4.2561 | 494.7 | 437.7 | 0.823 | 1 | 1.3 |
 
-The spread of I_TOP at f_H is 1.24 (ss_cold against ff_hot), inside the 1.6 budget, and the
-static code lies within 4 to 59 at every corner. The sweep's final code-0 step lies within
-0.74 MHz of its own trim's f_H at every corner (f_top_vs_trim_mhz, limit 3 MHz in the plan).
+The spread of I_TOP at f_H is 1.23 (ss_cold against ff_hot), inside the 1.6 budget, and the
+static code lies within 4 to 59 at every corner. The nine-code and sweep benches ran at the
+model's codes, which are the trim bench's at four corners; at ff_cold the model chose trim 11
+and the trim bench's second run kept 12. The sweep's final code-0 step lies within 1.97 MHz of
+the model's f_H at every corner (f_top_vs_trim_mhz, 3 MHz in the plan).
 
-signoff/pending lists every part of the specification that is not built yet. The crossed
-corners (ff on the low supply, ss on the high supply, tt with both passive corners, and ss
-and ff with the opposite passives) are run outside CI by `make crossed-corners` and recorded
-in doc/crossed_corners.md: every block works at every crossing and no limit is missed there.
-The budgets that stay open at the locked and crossed corners alike are listed under Notes.
+The real-number model answered the nine codes at tt in 0.14 s of wall time, against 2120 s for
+the nine-code staircase's ngspice run in the same CI run (model_speed_ratio 15,032 at tt, from
+15,032 to 49,168 over the corners; both are wall times, with the staircase niced on a loaded
+machine). In a `signoff sim signoff/odisweep.toml nine_codes --corner tt` run beside a few
+others the ratio was 10,202 (0.097 s against 989 s).
+
+The M = 2048 spectra (`make spectra`, model at tt) show a carrier 498.75 MHz wide at -10 dB
+around 3.998 GHz, and a code whose third harmonic lies 19.0 dB under its fundamental, as a
+sampled triangle's does. The OpenROAD flow (`make flow`) places and routes 182 standard cells
+(2,700 um2 of cells) and estimates 0.16 mW for the DDS at the typical Liberty corner and
+40 MHz with the tool's default activity.
+
+The crossed corners (ff on the low supply, ss on the high supply, tt with both passive
+corners, and ss and ff with the opposite passives) are run outside CI by
+`make crossed-corners` and recorded in doc/crossed_corners.md: every block works at every
+crossing and no limit is missed there.
 
 ## Sign-off
 
 This project needs the `signoff` command (on the machine's PATH; `signoff help` describes it).
-Only its last line `SIGNOFF PASS` counts as signed off. The present state ends in
-`SIGNOFF OPEN`: everything that fails is on signoff/pending. Two configurations run, each
-including its locked limits file copied unchanged from the specification:
+Only its last line `SIGNOFF PASS` counts as signed off. A run that ends in `SIGNOFF OPEN` has
+everything that fails listed on signoff/pending. Two configurations run, each including its
+locked limits file copied unchanged from the specification:
 
 | Configuration | Kind | Checks |
 |---|---|---|
-| signoff/odisweep.toml | models | the transistor rows at five corners, with the unit array extracted |
+| signoff/odisweep.toml | models | the transistor rows at five corners with the unit array extracted, the model's agreement, the logic bench and reset test, the OpenROAD flow, and three planted faults |
 | signoff/dynamic_dac_array.toml | analog | DRC, LVS and capacitance extraction of the drawn unit array, its DNL bench at three corners and a planted layout fault |
+
+The planted faults are patches in tests/faults/ that signoff applies to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| trim_msb_on_trim3.patch | the 16-leg trim bit's enable wired to TRIM3 | span (trim bench) |
+| static_msb_on_static4.patch | the 32-unit static bit's enable wired to STATIC4; the model moves with it | fh_reach (trim bench) |
+| dds_fold_dropped.patch | the DDS's fold on phase[15] dropped | logic_bench |
+| array_b0_b1_swapped.patch | two segments of the drawn array swapped | lvs (array configuration) |
 
 ## Using it
 
@@ -101,6 +123,9 @@ including its locked limits file copied unchanged from the specification:
 |---|---|
 | `make test` | builds the logic and the model, draws the unit array, runs the Tcl unit tests and both `signoff run`s, which is what CI runs |
 | `make sweep` | runs the whole circuit at tt (trim, then one M = 8192 triangle) and prints the step frequencies |
+| `make spectra` | builds the model's tables at tt, runs the DDS at M = 2048 into the model for 32 sub-carrier periods, and writes the carrier and code spectra to build/spectra and doc/ (needs gnuplot) |
+| `make flow` | runs the OpenROAD flow on the DDS and prints its violations, slacks and power |
+| `make datasheet-plots`, `make datasheet` | draw doc/codes_corners.png and doc/static_corners.png from a sign-off run, and write doc/datasheet.md from doc/datasheet.in and that run (RUN, SIGNOFF_RUNS and RUN_NAME name it) |
 | `make ring-corners` | runs the ring bench at the five corners into doc/ring_corners.md |
 | `make crossed-corners` | runs each block's shortest bench and the model at the crossed corners into doc/crossed_corners.md (outside CI) |
 | `make time-step` | runs the time-step and settling study into doc/time_step.md (outside CI, about 70 minutes) |
@@ -108,14 +133,8 @@ including its locked limits file copied unchanged from the specification:
 | `make plot` | draws doc/sweep_tt.png from the last `make sweep` (needs gnuplot, which CI does not use) |
 
 While designing, one bench at one corner is `signoff sim signoff/odisweep.toml BENCH --corner tt`
-(benches: ring, trim, nine_codes, sweep, dnl, static_bias, and the block benches dac_block and
-dds_block).
-
-![Sweep at tt](doc/sweep_tt.png)
-
-The plot is made by `make plot` (tcl/plot_sweep.tcl) from the tt sweep bench's data of the CI
-run of commit 64dc346 (extracted array): the OUT frequency averaged over eight periods, and the
-buffered code.
+(benches with rows: trim, nine_codes, sweep, dnl, static_bias, logic, flow; block benches
+without rows: ring, static_step, dac_block, dds_block, model_tables).
 
 ## Layout of the repository
 
@@ -123,71 +142,86 @@ buffered code.
 |---|---|
 | spice/ | one block a file: reference_mirror, static_dac with its servo, dynamic_dac (parent) with dynamic_dac_array, test_mux, ring_dco, and the top level odisweep |
 | layout/ | the KLayout script that draws the unit array from the kit's PCells, and its plot script |
-| rtl/ | subcarrier_dds.sv, its d_cosim wrapper and rtl.mk (Icarus builds of the logic and the model) |
-| model/ | the real-number model of the top node and its query program |
-| bench/ | the sign-off benches (Tcl commands around generated ngspice decks, and bench/ring.sp), the block benches in bench/blocks/, and the configurations of the crossed corners and the time-step study |
-| tcl/ | the edge-counting frequency meter, the trim routine, the model's tables, deck generation, linearity figures and the table writers for doc/ |
-| tests/ | tcltest unit tests, run by tests/all.tcl, with their inputs in tests/cases/ and the planted layout fault in tests/faults/ |
-| doc/ | design review table, design failures, unit array, ring bench at five corners, crossed corners, time step and settling |
+| rtl/ | subcarrier_dds.sv, its d_cosim wrapper and rtl.mk (Icarus builds of the logic, the model and the logic benches) |
+| model/ | the real-number model of the top node, its query program and the triangle bench of `make spectra` |
+| flow/ | the OpenROAD flow script, its configuration and constraints for the DDS |
+| bench/ | the sign-off benches (Tcl commands around generated ngspice decks, the logic benches in SystemVerilog, and bench/ring.sp), the block benches in bench/blocks/, and the configurations of the crossed corners and the time-step study |
+| tcl/ | the edge-counting frequency meter, the trim routine, the model's tables, deck generation, linearity figures, spectra, and the writers of the tables and plots in doc/ |
+| tests/ | tcltest unit tests, run by tests/all.tcl, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet and its template, design review table, design failures, unit array, ring bench at five corners, crossed corners, time step and settling, staircase settling, plots |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 
 ## How the benches work
 
-Every bench that needs a calibrated state runs the trim routine itself (tcl/trim.tcl), because
-benches share no results. The routine first builds the model at the bench's corner from block
-runs: DC sweeps of the top node for the static DAC (code 0 and each bit), for the dynamic DAC
-through the test mux (code 0 and each bit at T = 16, and code 63 at every trim), and the ring
-with its top node forced from 0.74 to 1.10 V. The model then solves
+Every bench that needs a trimmed state builds the model itself at its corner, because
+benches share no results. The model's tables come from block runs: DC sweeps of the top
+node for the static DAC (code 0 and each bit), for the dynamic DAC through the test mux (code
+0 and each bit at T = 16, and code 63 at every trim, each set in one nested sweep), and the
+ring with its top node forced from 0.74 to 1.10 V. The model then solves
 
     I_static(s, V_TOP) - I_dynamic(d, T, V_TOP) = I_ring(V_TOP),    f = F_ring(V_TOP)
 
 for every static code with the dynamic DAC off, picks the code nearest f_H, and picks the trim
-whose span f(0) - f(63) lies nearest 500 MHz. One whole-circuit run at those codes confirms
-them: code 0 gives f_H and code 63 the span. Where the measured errors, taken as offsets on
-the model, point to other codes, a second run confirms those, and the better of the two is
-kept. After its trim the nine-code bench steps codes 7 to 63 in one transient, in circuit and
-then on the test pin, and prints the model's frequency at the nine codes against the
-transistors (model_error_mhz).
+whose span f(0) - f(63) lies nearest 500 MHz. In the trim bench one whole-circuit run at those
+codes confirms them: code 0 gives f_H and code 63 the span. Where the measured errors, taken
+as offsets on the model, point to other codes, a second run confirms those, and the better of
+the two is kept. The nine-code and sweep benches run at the model's codes without that
+confirmation, because they judge linearity, the test pin, the model and the sweep, and the
+trim rows are judged in the trim bench. The nine-code bench steps codes 7 to 63 in one
+transient and prints the model's frequency at the nine codes against the transistors
+(model_error_mhz). It also times the model against its own staircase (model_speed_ratio).
 
 Every deck that holds the ring runs trap with a 3 ps maximum step and reltol 1e-4, within
-2 MHz of a run at a quarter of the step (doc/time_step.md). A confirming or nine-code step
-settles 19.25 ns after the start and 15.5 ns after a code change, each 2 ns over the longest
-that `make time-step` measured at the five corners, and then counts two 3.8 ns windows of OUT
-back to back. The step fails when the two differ by more than 1 MHz, and its figures come from
-the later window.
+2 MHz of a run at a quarter of the step (doc/time_step.md). A counted step waits a settle
+and then counts two 3.8 ns windows of OUT back to back, and it fails when the two differ by
+more than 1 MHz. The settles are 2 ns over the longest measured for the process: 19.25 ns
+after the start and 15.5 ns after a full-scale step at ss, 7.25 and 9.25 ns at tt and ff, and
+11.25 or 6.5 ns after a 7-code staircase step (doc/time_step.md, doc/stair_settle.md).
+Currents that the rows compare (the test pin, the DNL codes) come from DC sweeps, and the
+dnl bench's V_TOP from a ring run at a 10 ps step, because only frequencies need the
+converged step.
 
 The sweep bench ramps VDD from zero in 10 ns with no initial condition, holds the DDS in reset
 until 37.5 ns (mid-period) and runs one 200 ns triangle at M = 8192 with one spare step, and
 stops after the last window. The buffered code bits are written beside OUT, each window runs
 from 10 to 24.8 ns after the measured code change, and the slopes are split at the highest
-measured code. It prints f_top_vs_trim_mhz, its final code-0 step against its own trim's f_H.
-The dnl bench takes V_TOP at codes 0 and 63 from the running ring at static 32 and T = 16,
-then steps all 64 codes through the test mux with the test pin held at the interpolated V_TOP.
+measured code. It prints f_top_vs_trim_mhz, its final code-0 step against the model's f_H,
+and the split of the power.
+
+The logic bench builds the model at tt and runs the DDS in Icarus around it. On every clock
+it checks the registered code against the triangle formula and the known sequences at
+M = 8192, 2048, 1 and 0, and that the model's frequency falls on every rising code step
+at the model-first codes (check_failures). A reset test asserts rst_n mid-run, away from a
+clock edge, and counts unknown or non-zero outputs after reset (reset_unknowns). The flow
+bench runs the stock OpenROAD flow (ihp-sg13g2) on the DDS at 40 MHz with the slow and fast
+Liberty corners, and times the routed block at each corner alone with a 5% derate.
 
 ## CPU time
 
 Every ngspice run uses one thread. The figures are from the clean-clone `bash .ci/run` of
-commit 64dc346 on this machine's 8 cores, where signoff starts all 40 runs of the models
-configuration at once and the array configuration after it.
+commit aa5ca9e on this machine's 8 cores, where signoff starts every run of the models
+configuration at once, the array configuration runs beside it, and the faults follow.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| whole CI (`make test` under /usr/bin/time) | 86.7 min (5200 s) | 594 CPU-minutes (35,615 s user, 163 s system) |
-| signoff run of signoff/odisweep.toml, spec check | 82.2 min | |
-| signoff run of signoff/dynamic_dac_array.toml, spec check (20 samples) | 4.0 min | |
-| trim bench, each corner | 31 to 39 min | about 8 CPU-minutes with one confirming run (7.7 at tt alone) |
-| nine-code bench, each corner | 66 to 72 min | |
-| sweep bench, each corner (the longest runs) | 72 to 82 min (ff_cold, two confirming runs) | its sweep deck alone about 37 CPU-minutes |
-| dnl bench, all 20 samples at tt | 17 min | |
-| static bias bench, tt | 29 min | four other corners stopped at the 30-minute time-out |
+| whole CI (`make test` under /usr/bin/time) | 68.5 min (4107 s) | 502 CPU-minutes (29,944 s user, 187 s system) |
+| signoff run of signoff/odisweep.toml, spec check | 58.6 min | |
+| its fault check, three faults (eleven runs) | 9.7 min | |
+| signoff run of signoff/dynamic_dac_array.toml, spec check (beside the main run) | 12.0 min | |
+| sweep bench, each corner (the longest runs) | 50 to 58 min | about 37 CPU-minutes each, its 275.5 ns transient at about 8 CPU-seconds a nanosecond |
+| nine-code bench, each corner (niced) | 50 to 56 min | |
+| trim bench, each corner | 15 to 21 min (ff_cold, two confirming runs) | |
+| dnl bench, all 20 samples at tt (niced) | 35 min | |
+| static bias bench, each corner | 6 to 7 min | |
+| logic and flow benches (niced) | 25 and 26 min | |
 
 The wall times of the benches are from their run folders' file times, with every run sharing
-the cores. The model-first trim took CI from 745 CPU-minutes and 111.6 minutes (the previous
-landing's CI, secant search on transistors) to 594 CPU-minutes and 86.7 minutes. On 2 cores
-the same work would take about 300 minutes, well past the 120 minutes that CI is given, so
-CI needs a machine with 8 cores. The plan's 60 minutes once the trim is model-first is not
-reached (ci_budget in signoff/pending): the nine-code staircases and the sweeps are now most
-of it.
+the cores. CI came down from 86.7 minutes and 594 CPU-minutes (commit 64dc346, without the
+logic bench, the flow and three of the four faults) to 68.5 minutes and 502 CPU-minutes, but
+not to the plan's 60 minutes (ci_budget in signoff/pending, with the attempts in
+doc/design_failures.md). CI is bound by its total CPU time, and the five sweeps alone take
+185 CPU-minutes. On 2 cores the same work would take about 250 minutes, past the 120 minutes
+that CI is given, so CI needs a machine with 8 cores.
 
 ## Notes for users
 
@@ -198,16 +232,15 @@ of it.
 - Two budgets of the static bias servo are open, and neither is a row of the specification.
   Its closed-loop time constant is 2.2 to 4.7 ns against 1.5 ns, and after a full-scale
   dynamic code step TOP is 0.11% (ss_cold) and 0.21% (ss_hot) off at 5 ns against 0.1%
-  (`signoff sim signoff/odisweep.toml static_bias` at each corner, schematic, table in
-  doc/design_failures.md). Every calibration and nine-code step waits for it (19.25 ns after
-  the start, 15.5 ns after a code change) and proves its settling with two windows.
+  (static_bias and static_step benches, schematic, table in doc/design_failures.md). Every
+  calibration and nine-code step waits for it and proves its settling with two windows.
 - The dynamic DAC's compliance is 0.284 V (ss_cold) and 0.335 V (tt), and 0.405 V at ff_hot
   against the 0.35 V budget (bench/blocks/dac_block.sp with the extracted array, table in
-  doc/dynamic_dac_array.md); an earlier run of the same bench on the 0.8u/8u tile read 0.394 V
-  at ss_hot (doc/design_failures.md). In the circuit its output sits near V_TOP, 0.757 V or
-  more at every corner (v_out_min_v of the nine-code bench in the CI run of 64dc346), so no
-  row depends on it. A unit with a lower knee is the fix.
-- The servo draws about 0.37 mW at tt that never reaches TOP (static_bias bench, schematic),
-  so the references, the servo and the DAC dump take about 0.62 mW against the 0.5 mW share of
-  the 1.9 mW power target, an estimate from the block benches in doc/design_failures.md. The
-  power row (2.4 mW) is met: 1.977 mW at tt in the CI run of 64dc346.
+  doc/dynamic_dac_array.md). In the circuit its output sits near V_TOP, so no row depends on
+  it. A unit with a lower knee is the fix.
+- The references, the servo and the DAC dump take more than their 0.5 mW share of the 1.9 mW
+  power target (estimate from the block benches in doc/design_failures.md). The power row
+  (2.4 mW) is met; the datasheet gives the split measured in the sweep.
+- doc/crossed_corners.md was generated before the static bias bench was split in two. Its
+  bias settle column came from static_bias, which static_step now carries, so the next
+  `make crossed-corners` runs static_step as well.

@@ -117,6 +117,63 @@ run ended 3 seconds inside it. Alone, the ss_cold run ends well inside it, but i
 runs share eight cores. The time-out is now 90 minutes. The logs of the earlier CI run of
 583e56d stop at the same transient at all five corners.
 
+**CI would have passed 60 minutes with the faults.** The CI of 64dc346 took 594 CPU-minutes
+and 86.7 minutes, and the logic bench, the flow and three more planted faults were still to
+come. signoff runs the faults after every other run, so each circuit fault adds five more
+trim benches at the end. The cuts, each measured with `signoff sim` at one corner while the
+machine carried other runs:
+- The static bias bench's last transient (the supply ramp with the ring, 84 ns) went into a
+  bench of its own, static_step, which has no row and so stays out of CI. static_bias at
+  ss_cold fell from 8 min 49 s to 2 min 27 s.
+- The settles follow the process. ss runs keep 19.25 ns and 15.5 ns, while tt and ff runs
+  take 7.25 ns and 9.25 ns, 2 ns over the longest at those corners in doc/time_step.md.
+  The 7-code steps of the nine-code staircase settle sooner than a full-scale step, so they
+  wait 11.25 ns (ss) and 6.5 ns (tt, ff), from the CI staircases of 64dc346
+  (doc/stair_settle.md). The nine-code staircase at tt fell from 246 to 129 ns.
+- The test-pin and DNL currents are DC currents, so they now come from one DC sweep of the
+  reference, the dynamic DAC and the mux, and no longer from the whole-circuit transient.
+- The nine-code and sweep benches run at the codes the model picks. Only the trim bench,
+  which carries the trim rows, confirms them on transistors.
+- The dynamic DAC's tables come from two nested DC sweeps instead of 39, because every
+  fresh operating point of that deck needs gmin stepping. The tables at tt fell from about
+  190 to 127 CPU-seconds, and their values agree within 1e-8.
+- The array's configuration runs beside the main one.
+
+The clean-clone CI of 13c2e21 with these cuts, the logic bench, the flow and all four faults
+finished its main phase in 66 minutes (it was stopped in its fault phase to free the
+machine). At its end only the five sweeps ran, on five of the eight cores, because they had
+started their transients last. Three more changes followed: the DNL codes are swept with
+ramped bits (below), the DC decks skip the first Newton attempt, which gmin stepping always
+replaced (a quarter less time, the same currents), and every command bench but the sweep and
+the trim runs niced, so the sweeps keep a core each from the start. The CI of aa5ca9e then
+took 68.5 minutes and 502 CPU-minutes: 58.6 minutes of rows, 9.7 minutes of faults. CI is
+now bound by its total CPU time, of which the five sweeps take 185 CPU-minutes, so the
+60 minutes of the plan are not reached (ci_budget in signoff/pending). A faster servo, which
+would shorten every ss settle, and a cheaper deck for the ring's whole-circuit runs are the
+remaining levers.
+
+Three more cuts were tried and not kept. KLU saved 4 to 7% of a whole-circuit run, too
+little for a solver that warns of a singular matrix at the operating point. The dnl bench's
+ring run at a 20 ps step cost as much as at 10 ps, because the ring sets the step there.
+The ring table with 3.8 ns windows instead of 10 ns moved the model at tt by 3.3 MHz in f_H
+and 7.5 MHz in span, and the model's trim code from 18 to 19, because the forced ring's
+output buffers are still settling 2 ns after the start, so the table keeps its long windows.
+
+**A printed current was split by an ngspice note.** The first DC version of the test-pin
+currents printed each current and read it from the log. Five of twenty DNL samples failed,
+because ngspice writes its notes unbuffered to the same file and "Note: Starting dynamic
+gmin stepping" landed inside a printed number. ngspice's messages now go to a file of their
+own (NAME.err), which is still searched for errors, and the currents are written with
+wrdata.
+
+**Every DNL code needed gmin stepping.** In one DC sweep of the 64 codes each code change
+switched the decoder's gates at once, so the point failed its Newton iterations and fell back
+to gmin stepping, about 1.5 s a code. The code bits now ramp over the second half of each
+step and the sweep crosses it in eighths. Gmin stepping then runs at 14 of the 64 codes, the
+sweep takes about half the time, and the currents agree within 1e-7. A sweep of the nine
+codes, seven apart, keeps its jumps, because nine points with gmin stepping cost less than
+449 ramped ones.
+
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
 0.97. The unit tests caught it and the LSB is now computed in floating point.
