@@ -241,6 +241,3 @@ that CI is given, so CI needs a machine with 8 cores.
 - The references, the servo and the DAC dump take more than their 0.5 mW share of the 1.9 mW
   power target (estimate from the block benches in doc/design_failures.md). The power row
   (2.4 mW) is met; the datasheet gives the split measured in the sweep.
-- doc/crossed_corners.md was generated before the static bias bench was split in two. Its
-  bias settle column came from static_bias, which static_step now carries, so the next
-  `make crossed-corners` runs static_step as well.
