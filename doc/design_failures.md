@@ -152,7 +152,8 @@ now bound by its total CPU time, of which the five sweeps take 185 CPU-minutes, 
 would shorten every ss settle, and a cheaper deck for the ring's whole-circuit runs are the
 remaining levers.
 
-Three more cuts were tried and not kept. KLU saved 4 to 7% of a whole-circuit run, too
+Four more cuts were tried and not kept. The bypass option gained nothing in a 25 ns
+whole-circuit run. KLU saved 4 to 7% of a whole-circuit run, too
 little for a solver that warns of a singular matrix at the operating point. The dnl bench's
 ring run at a 20 ps step cost as much as at 10 ps, because the ring sets the step there.
 The ring table with 3.8 ns windows instead of 10 ns moved the model at tt by 3.3 MHz in f_H
