@@ -1,17 +1,27 @@
 # Whole-circuit sweep: the DDS through d_cosim steps the trimmed DCO through one triangle
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 
-# The sweep runs at the codes that the model picks, without the trim's confirming runs,
-# because the sweep is the longest run of CI. Its own code-0 and code-63 steps are the
-# transistor check of those codes, and f_top_vs_trim_mhz prints the first.
-set choice [trim::model_choice [model::tables]]
-set static [dict get $choice static]
-set trim [dict get $choice trim]
-set fHigh [dict get $choice f_high]
+# The sweep runs at the codes that the trim routine confirms on transistors, the same one
+# or two runs as the trim bench, so its rows judge the trim the part would be given.
+set calibration [trim::calibrate]
+set static [dict get $calibration static]
+set trim [dict get $calibration trim]
+set fHigh [dict get $calibration f_high]
+set model [dict get $calibration model]
 puts "static_code = $static"
 puts "trim_code = $trim"
-puts [format "model_f_high_ghz = %.5f" [expr {$fHigh / 1e9}]]
-puts [format "model_span_mhz = %.3f" [expr {[dict get $choice span] / 1e6}]]
+puts [format "trim_f_high_ghz = %.5f" [expr {$fHigh / 1e9}]]
+puts [format "trim_span_mhz = %.3f" [expr {[dict get $calibration span] / 1e6}]]
+puts "trim_ring_runs = [dict get $calibration runs]"
+puts "model_static_code = [dict get $model static]"
+puts "model_trim_code = [dict get $model trim]"
+set confirmSeconds 0.0
+dict for {name seconds} $circuit::seconds {
+    if {[string match trim_* $name]} {
+        set confirmSeconds [expr {$confirmSeconds + $seconds}]
+    }
+}
+puts [format "trim_wall_s = %.1f" $confirmSeconds]
 set vdd [circuit::setting VDD]
 set folder [circuit::setting DIR]
 
@@ -113,6 +123,13 @@ puts [format "top_dynamic_mw = %.4f" [expr {$dynamicPower * 1e3}]]
 puts [format "other_power_mw = %.4f" [expr {($power - $ringPower - $dynamicPower) * 1e3}]]
 puts [format "startup_ns = %.3f" [expr {($settled - 9e-9) * 1e9}]]
 
+# The DDS runs in Icarus behind ideal bridges and draws nothing from VDD here. Its power is
+# the OpenROAD flow's estimate (make flow: typical Liberty, 40 MHz, OpenSTA's default
+# activity), printed beside the transistors' power and never part of the power row.
+set logicEstimate 0.1576e-3
+puts [format "logic_estimate_mw = %.4f" [expr {$logicEstimate * 1e3}]]
+puts [format "power_with_logic_estimate_mw = %.4f" [expr {($power + $logicEstimate) * 1e3}]]
+
 # The spare step returns to code 0 after the whole run, so it shows how far the trim's
-# f_H was from the settled circuit.
+# confirmed f_H was from the settled circuit.
 puts [format "f_top_vs_trim_mhz = %.3f" [expr {[meter::return_error $steps $fHigh] / 1e6}]]

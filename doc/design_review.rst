@@ -192,3 +192,132 @@ findings and where each one is covered now:
      - blocks landing
      - Such a miss is listed under the key crossed_corners, with no colon.
      - signoff/pending, doc/crossed_corners.md.
+
+Review of the finished specification
+------------------------------------
+
+With every row met in its own CI run, the landed design was cloned fresh and its CI
+repeated, and its netlists, benches and layout script were read again, hunting figures that
+pass while the circuit would fail and blocks that are not ready for silicon. The changed plan
+was read once more by a reviewer who had no part in it (F6 to F10). R22, R23 and F7 to F9
+belong to the drawn ring and R26 to the array's next drawing step, and neither is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Test mode: no whole-circuit run raised TEST_EN, and the test-pin current came from a
+       DC deck with TOP held by an ideal source, so TEST_EN tied low would still pass
+       every row.
+     - false pass
+     - The nine-code staircase runs a second staircase of the nine codes with TEST_EN
+       raised through the top level while the ring runs, the pin held at 0.6 V through
+       50 ohm. test_error_pct compares each settled pin current with the in-circuit
+       current of the same code. The DC deck stays as a printed cross-check.
+     - test_mode at every corner. A scratch copy with TEST_EN tied low failed it at tt
+       (doc/design_failures.md).
+   * - R18
+     - Start-up: IREF flowed before the rail in the sweep, which no reference on the same
+       rail can do.
+     - false pass
+     - IREF and the test-pin source rise with VDD in every ramped run, and the reference
+       mirror has a start-up path of its own (F6).
+     - startup at every corner.
+   * - R19
+     - bias_stability judged the main stage alone, and the headroom stopped at 0.40 V.
+     - false pass
+     - phase_margin_deg is the worst of the main stage and the follower at 0.08, 0.40 and
+       0.50 V of headroom, with both paths closed.
+     - bias_stability at every corner.
+   * - R20
+     - The sweep and nine-code benches ran at the model's codes, so at ff_cold the sweep
+       judged trim 11 where the trim bench keeps 12.
+     - margin
+     - The sweep runs the trim routine's confirmation before its triangle (F10).
+     - sweep rows and f_top_vs_trim_mhz at every corner.
+   * - R21
+     - Power: the DDS runs behind ideal bridges and draws nothing in the sweep.
+     - margin
+     - The power row stays on the transistors, and the sweep and the datasheet also print
+       the total with the flow's estimate for the DDS, named as an estimate.
+     - sweep bench (power_with_logic_estimate_mw), doc/datasheet.md.
+   * - R22
+     - The drawn ring adds 3 to 9% to its node capacitance and would leave ss_cold short
+       of f_H.
+     - blocks rows
+     - Draw the ring and hold its reach on the block alone.
+     - Not built yet: ring_dco stands in signoff/pending until its configuration
+       (ring_reach) exists.
+   * - R23
+     - Extracted 0.13 um devices at pre_layout=0 read the ring 38% fast.
+     - false pass
+     - The drawn ring is simulated from the project's own extraction with the kit's
+       device load kept.
+     - Not built yet, with the drawn ring.
+   * - R24
+     - Servo nodes without wire or well estimates (SENSE, the n-wells on REPLICA).
+     - margin
+     - Estimates added in spice/static_dac.spice and static_bias rerun at every corner.
+     - bias_stability at every corner.
+   * - R25
+     - A placement slip that keeps every unit count moves two centroids and passes DRC,
+       LVS and array_dnl.
+     - margin
+     - layout/dynamic_dac_array.py checks each segment's count and centroid and stops
+       otherwise.
+     - ``make layout``, tests/layout.test with a map whose row has two letters swapped.
+   * - R26
+     - Metal coverage over the array is uneven, and the coupling table understates it.
+     - margin
+     - Not built yet: full-height tracks in every inner column with the array's next
+       drawing step.
+     - Not covered yet.
+   * - R27
+     - A fresh machine without gnuplot failed the unit tests before any bench ran.
+     - blocks landing
+     - One make target installs every package the tests and benches use, and ``.ci/run``,
+       ``make sweep`` and ``make test`` call it. The README opens its use with the two
+       commands.
+     - A clean-clone CI on a machine without gnuplot.
+   * - R28
+     - A stray data file at the repository root had no generator and no reader.
+     - margin
+     - Removed.
+     - The repository listing.
+   * - F6
+     - With IREF rising with VDD, 20 uA alone charges about 1.2 pF to 0.5 V in 26 to
+       28 ns, and start-up read 50.7 ns (tt) and 53.6 ns (ss_cold).
+     - blocks rows
+     - A start-up path in reference_mirror charges IREF until a copy of the input current
+       passes a resistor-set threshold, off in steady state. The sweep releases reset at
+       least 10 ns after the slowest start-up.
+     - startup at every corner.
+   * - F7
+     - ring_reach first asked for 0.10 V of headroom, where the servo already runs at 82
+       to 86 mV at static 63 at ss.
+     - blocks rows
+     - ring_reach at 0.08 V, and the static current and bias loop judged down to 0.08 V.
+     - static_bias (current_spread_pct, bias_stability); ring_reach once the ring is
+       drawn.
+   * - F8
+     - Magic's netlist with pre_layout=1 counts the devices' own gate terms twice.
+     - margin
+     - The own extraction takes Magic's in-device gate terms out.
+     - Not built yet, with the drawn ring.
+   * - F9
+     - signoff extract with the extracted key set reads the own netlist, so a clean clone
+       fails and a worked tree simulates an old one.
+     - blocks landing
+     - Magic's netlist comes from a configuration outside signoff/ every build.
+     - Not built yet, with the drawn ring.
+   * - F10
+     - At ff_cold the sweep would fail its own f_H check at the model's codes.
+     - blocks landing
+     - The sweep sweeps at confirmed codes.
+     - sweep rows and f_top_vs_trim_mhz at every corner.

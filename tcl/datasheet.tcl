@@ -278,6 +278,7 @@ proc datasheet::document {template folder run} {
             @TOP_RING_MW@ [figure $sweep top_ring_mw $sweepLog] \
             @TOP_DYNAMIC_MW@ [figure $sweep top_dynamic_mw $sweepLog] \
             @OTHER_MW@ [figure $sweep other_power_mw $sweepLog] \
+            @POWER_ESTIMATE_MW@ [figure $sweep power_with_logic_estimate_mw $sweepLog] \
             @FLOW_POWER_MW@ [figure $flow power_mw $flowLog]] $text]
     if {[regexp {@[A-Z_]+@} $text placeholder]} {
         error "datasheet: $template has $placeholder, which nothing fills"
