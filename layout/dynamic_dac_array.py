@@ -1,7 +1,10 @@
 # Dynamic DAC unit array: 8 by 8 common centroid in a ring of dummy units, kit PCells
 #
 # Run as klayout -zz -r layout/dynamic_dac_array.py -rd output=FILE.gds with KLAYOUT_PATH on
-# the kit's libs.tech/klayout. Lengths are in um, the tile origin is its lower left corner.
+# the kit's libs.tech/klayout, and -rd placement=FILE to draw another map (one row a line, top
+# row first, # for comments). Lengths are in um, the tile origin is its lower left corner.
+import sys
+
 import pya
 
 # placement, top row first: A to G are T1 to T7, c b a are B2 B1 B0, x is a dummy unit
@@ -18,6 +21,9 @@ PLACEMENT = [
 SEGMENTS = {"a": "B0", "b": "B1", "c": "B2", "A": "T1", "B": "T2", "C": "T3",
             "D": "T4", "E": "T5", "F": "T6", "G": "T7"}
 TRACKS = ["B0", "B1", "B2", "T1", "T2", "T3", "T4", "T5", "T6", "T7"]
+UNITS = {"B0": 1, "B1": 2, "B2": 4, "T1": 8, "T2": 8, "T3": 8, "T4": 8, "T5": 8, "T6": 8,
+         "T7": 8, "dummy": 1}
+MAP_SIZE = 8
 
 # segment trunks run in the dummy rows, neighbouring trunks never carry neighbouring bits
 BOTTOM_TRUNKS = ["B0", "B2", "T2", "T4", "T6"]
@@ -25,7 +31,7 @@ TOP_TRUNKS = ["B1", "T1", "T3", "T5", "T7"]
 
 TILE_WIDTH = 5.2
 TILE_HEIGHT = 5.2
-TILES = len(PLACEMENT) + 2
+TILES = MAP_SIZE + 2
 
 # source halves, one above the other, and the cascode turned by 90 degrees above them
 SOURCE_X = 0.26
@@ -52,6 +58,71 @@ VBN_TRUNK_X = (-1.6, -1.3)
 VCN_TRUNK_X = (-2.4, -2.1)
 
 output = globals().get("output", "build/layout/dynamic_dac_array.gds")
+placement_file = globals().get("placement")
+
+
+def read_placement(path):
+    with open(path) as lines:
+        rows = [line.strip() for line in lines]
+    return [row for row in rows if row and not row.startswith("#")]
+
+
+def placement_errors(rows):
+    """Every slip in a placement map, an empty list for a good one."""
+    errors = []
+    if len(rows) != MAP_SIZE:
+        errors.append("%d rows, where the array has %d" % (len(rows), MAP_SIZE))
+    for number, row in enumerate(rows, 1):
+        if len(row) != MAP_SIZE:
+            errors.append("row %d (%s) has %d units, where a row has %d"
+                          % (number, row, len(row), MAP_SIZE))
+        unknown = sorted(set(row) - set(SEGMENTS) - {"x"})
+        if unknown:
+            letters = " ".join(repr(letter) for letter in unknown)
+            errors.append("row %d (%s) holds unknown letters %s" % (number, row, letters))
+    if errors:
+        return errors
+
+    held = {}
+    for row, letters in enumerate(rows):
+        for column, letter in enumerate(letters):
+            held.setdefault(SEGMENTS.get(letter, "dummy"), []).append((column, row))
+
+    # Offsets are summed in half pitches from the array centre, so they stay integers. A
+    # one-unit segment cannot sit on the centre, so it must be half a pitch off each way.
+    for segment, units in UNITS.items():
+        places = held.get(segment, [])
+        if len(places) != units:
+            errors.append("%s has %d unit%s, where it needs %d" % (
+                segment, len(places), "" if len(places) == 1 else "s", units))
+            continue
+        if segment == "dummy":
+            continue
+        right = sum(2 * column - (MAP_SIZE - 1) for column, row in places)
+        up = sum((MAP_SIZE - 1) - 2 * row for column, row in places)
+        wanted = (1, 1) if units == 1 else (0, 0)
+        if (abs(right), abs(up)) != wanted:
+            rule = "half a pitch off in x and y" if units == 1 else "on it"
+            errors.append("%s centroid is %.2f um in x and %.2f um in y off the array centre, "
+                          "where it must lie %s" % (segment, right * TILE_WIDTH / (2 * units),
+                                                    up * TILE_HEIGHT / (2 * units), rule))
+    return errors
+
+
+# placement checked before anything is drawn
+if placement_file:
+    try:
+        PLACEMENT = read_placement(placement_file)
+    except OSError as error:
+        sys.stderr.write("dynamic_dac_array: cannot read the placement map: %s\n" % error)
+        sys.exit(1)
+errors = placement_errors(PLACEMENT)
+if errors:
+    source = placement_file or "layout/dynamic_dac_array.py"
+    sys.stderr.write("dynamic_dac_array: placement map of %s is wrong, nothing drawn\n" % source)
+    for error in errors:
+        sys.stderr.write("  %s\n" % error)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -160,7 +231,7 @@ def unit(column, row, segment):
 def segment_at(column, row):
     """Segment of a tile, physical row 0 at the bottom, or None for a dummy."""
     map_row = TILES - 2 - row
-    inner = 0 <= map_row < len(PLACEMENT) and 1 <= column <= len(PLACEMENT)
+    inner = 0 <= map_row < MAP_SIZE and 1 <= column <= MAP_SIZE
     return SEGMENTS.get(PLACEMENT[map_row][column - 1] if inner else "x")
 
 

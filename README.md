@@ -115,7 +115,7 @@ The planted faults are patches in tests/faults/ that signoff applies to a copy:
 | trim_msb_on_trim3.patch | the 16-leg trim bit's enable wired to TRIM3 | span (trim bench) |
 | static_msb_on_static4.patch | the 32-unit static bit's enable wired to STATIC4; the model moves with it | fh_reach (trim bench) |
 | dds_fold_dropped.patch | the DDS's fold on phase[15] dropped | logic_bench |
-| array_b0_b1_swapped.patch | two segments of the drawn array swapped | lvs (array configuration) |
+| array_b0_b1_labels_swapped.patch | the B0 and B1 pin labels of the drawn array swapped on their trunks | lvs (array configuration) |
 
 ## Using it
 

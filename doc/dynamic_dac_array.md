@@ -49,6 +49,16 @@ the present square tile, a scratch calculation of the same bowl (1% at the corne
 gives an INL of 0.024 LSB against 0.030 LSB before, so the placement was kept. Random mismatch
 (about 1.3% sigma a unit) still dominates, so this ordering matters less than the symmetry.
 
+The script checks the map before it draws anything, and `make layout` fails with the
+reason when a check fails. Every segment must hold its units (B0 1, B1 2, B2 4, T1 to T7 8
+each, one dummy inside), and its centroid must lie on the array centre, except B0's, which
+must lie half a pitch off in both directions. The centroid check is the only one that sees a
+slip which keeps the counts, because every unit still connects to its own segment. For
+example, row 4 written "GEEabEGE" moves the T5 and T7 centroids by 0.65 um, and the same map
+drawn without the checks passes `signoff extract signoff/dynamic_dac_array.toml`, which runs
+LVS. tests/layout.test feeds the script such maps through `-rd placement=FILE` (one row a
+line, top row first).
+
 ## Unit tile and wiring
 
 A tile is 5.2 by 5.2 um. From the bottom it holds a row-long substrate tie (ptap1 PCell) on
