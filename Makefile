@@ -6,15 +6,38 @@ ARRAY_CONFIG := signoff/dynamic_dac_array.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test unit signoff sweep flow ring-corners crossed-corners time-step plot clean layout layout-plot \
-	spectra datasheet-plots datasheet
+.PHONY: all packages test unit signoff sweep flow ring-corners crossed-corners time-step plot clean layout \
+	layout-plot spectra datasheet-plots datasheet
 
 all: rtl
 
-# What CI runs
-test: rtl unit signoff
+# Debian packages that the tests, benches and CI call (tclsh and tcltest, gnuplot for the plots,
+# /usr/bin/time for CI and the OpenROAD flow, patch for the faults), installed when missing. A
+# comma lists alternatives, of which the first is installed. The kit, ngspice, Icarus, KLayout,
+# OpenROAD, Magic and signoff are not Debian packages and come with the machine.
+PACKAGES := tcl tcllib make time patch gnuplot-nox,gnuplot-qt,gnuplot-x11
 
-unit:
+# apt-get needs root, as in CI. With everything present nothing runs, not even apt-get update.
+packages:
+	@missing=""; \
+	for entry in $(PACKAGES); do \
+		dpkg-query -W -f='$${db:Status-Abbrev}\n' $${entry//,/ } 2>/dev/null | grep -q '^ii' \
+			|| missing="$$missing $${entry%%,*}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+		echo "packages: installing$$missing"; \
+		if [ "$$(id -u)" != 0 ]; then \
+			echo "packages: apt-get needs root, run 'make packages' as root"; \
+			exit 1; \
+		fi; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -qq && apt-get install -y -qq --no-install-recommends $$missing > /dev/null; \
+	fi
+
+# What CI runs
+test: packages rtl unit signoff
+
+unit: packages
 	tclsh tests/all.tcl
 
 # One job for each bench run, so every run starts at once and the cores are shared alike,
@@ -30,7 +53,7 @@ signoff: rtl layout
 	exit $$status
 
 # Whole circuit at tt, with its step frequencies
-sweep: rtl layout
+sweep: packages rtl layout
 	signoff sim $(CONFIG) sweep --corner tt --out build/sweep
 	@grep -h "^step at\|^f_\|^slope\|^power\|^startup" build/sweep/spec/sweep/tt/command.log
 
@@ -38,14 +61,14 @@ sweep: rtl layout
 flow:
 	signoff sim $(CONFIG) flow --out build/flow
 
-# Plot of the last make sweep, needs gnuplot
-plot:
+# Plot of the last make sweep
+plot: packages
 	tclsh tcl/plot_sweep.tcl build/sweep/spec/sweep/tt/sweep.dat doc/sweep_tt.png
 
 # Carrier and code spectra of the M = 2048 triangle, from the model's tables at tt and the
-# model-first codes, with plots in doc/ (needs gnuplot)
+# model-first codes, with plots in doc/
 SPECTRA := build/spectra
-spectra: rtl layout $(RTL_BUILD)/triangle.vvp
+spectra: packages rtl layout $(RTL_BUILD)/triangle.vvp
 	signoff sim $(CONFIG) model_tables --corner tt --out $(SPECTRA)/tables
 	tclsh tcl/spectra.tcl $(SPECTRA)/tables/spec/model_tables/tt $(SPECTRA) doc 2048
 
@@ -53,12 +76,12 @@ $(RTL_BUILD)/triangle.vvp: model/triangle_bench.sv model/odisweep_model.sv rtl/s
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s triangle_bench -o $@ $^
 
-# Datasheet plots from the nine-code and trim runs of a sign-off run folder (needs gnuplot),
-# and the name of that run for their titles and the datasheet
+# Datasheet plots from the nine-code and trim runs of a sign-off run folder, and the name of
+# that run for their titles and the datasheet
 SIGNOFF_RUNS ?= build/signoff
 RUN ?= $(SIGNOFF_RUNS)/odisweep
 RUN_NAME ?= the sign-off run in $(SIGNOFF_RUNS)
-datasheet-plots:
+datasheet-plots: packages
 	tclsh tcl/plot_codes.tcl $(RUN) doc/codes_corners.png "$(RUN_NAME)"
 	tclsh tcl/plot_static.tcl $(RUN) doc/static_corners.png "$(RUN_NAME)"
 

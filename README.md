@@ -119,18 +119,43 @@ The planted faults are patches in tests/faults/ that signoff applies to a copy:
 
 ## Using it
 
+On a fresh machine that has the kit, ngspice, Icarus, KLayout, OpenROAD and signoff, start
+with these two commands from the repository's root:
+
+```
+make sweep
+make test
+```
+
+`make sweep` builds the logic, draws the unit array, builds the model at tt and runs the whole
+circuit at the model's trim through one M = 8192 triangle, then prints the step frequencies,
+the slopes, the power and the start-up. It costs about 40 CPU-minutes, nearly all of them in
+one single-threaded ngspice transient of 275.5 ns, so it takes about as long in wall time on
+an idle machine (50 to 58 minutes in CI, where it shares the cores).
+
+`make test` is what CI runs: the unit tests, then both sign-off configurations with their
+planted faults. It took 68.5 minutes and 502 CPU-minutes in CI on 8 cores (table under CPU
+time), and on 2 cores it would take about 250 minutes.
+
+Both first run `make packages`, which installs the Debian packages that the tests and benches
+call (tcl, tcllib, make, time, patch and gnuplot-nox) when any is missing, and does nothing
+when all are there. It calls apt-get, so it must run as root where a package is missing, as
+in CI. A machine without make needs `apt-get install make` before anything else.
+
 | Command | What it does |
 |---|---|
+| `make packages` | installs the missing Debian packages (as root) |
 | `make test` | builds the logic and the model, draws the unit array, runs the Tcl unit tests and both `signoff run`s, which is what CI runs |
+| `make unit` | runs the Tcl unit tests alone (tests/all.tcl) |
 | `make sweep` | runs the whole circuit at tt (trim, then one M = 8192 triangle) and prints the step frequencies |
-| `make spectra` | builds the model's tables at tt, runs the DDS at M = 2048 into the model for 32 sub-carrier periods, and writes the carrier and code spectra to build/spectra and doc/ (needs gnuplot) |
+| `make spectra` | builds the model's tables at tt, runs the DDS at M = 2048 into the model for 32 sub-carrier periods, and writes the carrier and code spectra to build/spectra and doc/ |
 | `make flow` | runs the OpenROAD flow on the DDS and prints its violations, slacks and power |
 | `make datasheet-plots`, `make datasheet` | draw doc/codes_corners.png and doc/static_corners.png from a sign-off run, and write doc/datasheet.md from doc/datasheet.in and that run (RUN, SIGNOFF_RUNS and RUN_NAME name it) |
 | `make ring-corners` | runs the ring bench at the five corners into doc/ring_corners.md |
 | `make crossed-corners` | runs each block's shortest bench and the model at the crossed corners into doc/crossed_corners.md (outside CI) |
 | `make time-step` | runs the time-step and settling study into doc/time_step.md (outside CI, about 70 minutes) |
 | `make layout`, `make layout-plot` | writes the unit array's GDS into build/layout, and draws doc/dynamic_dac_array.png from it |
-| `make plot` | draws doc/sweep_tt.png from the last `make sweep` (needs gnuplot, which CI does not use) |
+| `make plot` | draws doc/sweep_tt.png from the last `make sweep` |
 
 While designing, one bench at one corner is `signoff sim signoff/odisweep.toml BENCH --corner tt`
 (benches with rows: trim, nine_codes, sweep, dnl, static_bias, logic, flow; block benches
