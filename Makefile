@@ -37,7 +37,7 @@ packages:
 # What CI runs
 test: packages rtl unit signoff
 
-unit: packages
+unit: packages rtl
 	tclsh tests/all.tcl
 
 # One job for each bench run, so every run starts at once and the cores are shared alike,

@@ -238,4 +238,5 @@ test split_sweep-1.3 {an inner sweep at other voltages fails} -body {
     model::split_sweep [nested {"0.66 1e-5" "0.74 2e-5" "0.74 3e-5" "0.66 4e-5"}] 2 {0.66 0.74}
 } -returnCodes error -match glob -result {*sweep 2 is at 0.74 V where 0.66 V was expected}
 
+file delete [file join [temporaryDirectory] nested.dat]
 cleanupTests

@@ -146,7 +146,7 @@ in CI. A machine without make needs `apt-get install make` before anything else.
 |---|---|
 | `make packages` | installs the missing Debian packages (as root) |
 | `make test` | builds the logic and the model, draws the unit array, runs the Tcl unit tests and both `signoff run`s, which is what CI runs |
-| `make unit` | runs the Tcl unit tests alone (tests/all.tcl) |
+| `make unit` | builds the logic and the model and runs the Tcl unit tests alone (tests/all.tcl, about half a minute) |
 | `make sweep` | runs the whole circuit at tt (trim, then one M = 8192 triangle) and prints the step frequencies |
 | `make spectra` | builds the model's tables at tt, runs the DDS at M = 2048 into the model for 32 sub-carrier periods, and writes the carrier and code spectra to build/spectra and doc/ |
 | `make flow` | runs the OpenROAD flow on the DDS and prints its violations, slacks and power |
