@@ -389,3 +389,19 @@ reads 248 uW for the references and the dump at code 0, now without the 160 uA V
 two come to about 0.62 mW against the 0.5 mW share, which puts the whole circuit near 2.0 mW
 against the 1.9 mW target (limit 2.4 mW). This is an estimate from the block benches, and the
 sweep bench's power row has not been rerun.
+
+## Fresh machine
+
+**The unit tests stopped without gnuplot.** On a machine without gnuplot, a clean clone's
+`tclsh tests/all.tcl` read 245 passed and 1 failed (plots-1.1 in datasheet.test: couldn't
+execute "gnuplot"), because CI installed tcl, tcllib, make and time but not gnuplot. `make
+packages` now installs every missing Debian package that the tests and benches call (tcl,
+tcllib, make, time, patch, gnuplot-nox) and does nothing when all are present. `.ci/run`,
+`make unit`, `make sweep` and `make test` go through it. In a fresh clone with an empty HOME
+and no gnuplot, `make unit` installed gnuplot-nox and read 246 passed, 0 failed in 29 s.
+
+**`make unit` needed a built model.** model.test runs the model's vvp image, which only `make
+rtl` builds, so the unit tests passed only after a bench target had run. `tclsh
+tests/model.test` in a tree without build/rtl read 23 passed and 10 failed. `make unit` now
+builds the logic first. The same test left nested.dat at the repository root, and now
+removes it.
