@@ -11,10 +11,11 @@ include rtl/rtl.mk
 
 all: rtl
 
-# Debian packages that the tests, benches and CI call (tclsh and tcltest, gnuplot for the plots,
-# /usr/bin/time for CI and the OpenROAD flow, patch for the faults), installed when missing. A
-# comma lists alternatives, of which the first is installed. The kit, ngspice, Icarus, KLayout,
-# OpenROAD, Magic and signoff are not Debian packages and come with the machine.
+# Debian packages for the tests, benches and CI, installed when missing: tcl (tclsh, tcltest),
+# tcllib, make, time (/usr/bin/time for CI and the OpenROAD flow), patch (the faults) and
+# gnuplot (the plots). A comma lists alternatives, of which the first is installed. The kit,
+# ngspice, Icarus, KLayout, OpenROAD, Magic and signoff are not Debian packages and come with
+# the machine.
 PACKAGES := tcl tcllib make time patch gnuplot-nox,gnuplot-qt,gnuplot-x11
 
 # apt-get needs root, as in CI. With everything present nothing runs, not even apt-get update.

@@ -129,17 +129,17 @@ make test
 
 `make sweep` builds the logic, draws the unit array, builds the model at tt and runs the whole
 circuit at the model's trim through one M = 8192 triangle, then prints the step frequencies,
-the slopes, the power and the start-up. It costs about 40 CPU-minutes, nearly all of them in
-one single-threaded ngspice transient of 275.5 ns, so it takes about as long in wall time on
-an idle machine (50 to 58 minutes in CI, where it shares the cores).
+the slopes, the power and the start-up. It costs about 40 CPU-minutes: about 2 for the
+model's block runs and about 37 for one single-threaded ngspice transient of 275.5 ns. In CI,
+where it shared the cores with every other bench, it took 50 to 58 minutes.
 
 `make test` is what CI runs: the unit tests, then both sign-off configurations with their
 planted faults. It took 68.5 minutes and 502 CPU-minutes in CI on 8 cores (table under CPU
 time), and on 2 cores it would take about 250 minutes.
 
-Both first run `make packages`, which installs the Debian packages that the tests and benches
-call (tcl, tcllib, make, time, patch and gnuplot-nox) when any is missing, and does nothing
-when all are there. It calls apt-get, so it must run as root where a package is missing, as
+Both first run `make packages`, which installs the Debian packages of the tests and benches
+(tcl, tcllib, make, time, patch and gnuplot-nox) when any is missing, and does nothing when
+all are there. It calls apt-get, so it must run as root where a package is missing, as
 in CI. A machine without make needs `apt-get install make` before anything else.
 
 | Command | What it does |
