@@ -59,3 +59,31 @@ proc linearity::line_deviation {xs ys} {
     }
     return [dict create deviation $worst slope $slope]
 }
+
+# Relative error of each value against its reference, |value - reference| / |reference|,
+# with the worst and its index
+proc linearity::relative_errors {values references} {
+    if {![llength $values] || [llength $values] != [llength $references]} {
+        error "linearity: [llength $values] values against [llength $references] references"
+    }
+    set errors {}
+    set worst {}
+    set index 0
+    foreach value $values reference $references {
+        foreach number [list $value $reference] {
+            if {![string is double -strict $number] || $number != $number || abs($number) == Inf} {
+                error "linearity: \"$number\" is not a number"
+            }
+        }
+        if {$reference == 0} {
+            error "linearity: reference [expr {$index + 1}] is zero"
+        }
+        set error [expr {abs($value - $reference) / abs(double($reference))}]
+        lappend errors $error
+        if {$worst eq "" || $error > [lindex $errors $worst]} {
+            set worst $index
+        }
+        incr index
+    }
+    return [dict create errors $errors worst [lindex $errors $worst] index $worst]
+}

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide meter 1.0
 
 namespace eval meter {
-    namespace export load column sample rising frequency settled settle_time windows steps average settling sweep_figures return_error
+    namespace export load column sample rising frequency settled settle_time windows steps average cycle_average average_settled settling sweep_figures return_error
 
     variable minimum_edges 8
     variable skew 2e-9
@@ -213,7 +213,7 @@ proc meter::settled {data signal threshold from length tolerance {minimumEdges {
     set second [Average $edges $middle $to $minimumEdges]
     set drift [expr {$second - $first}]
     if {abs($drift) > $tolerance} {
-        error [format "meter: %s not settled, %.4f GHz from %s to %s ns and %.4f GHz from %s to %s ns\
+        return -code error -errorcode {METER UNSETTLED} [format "meter: %s not settled, %.4f GHz from %s to %s ns and %.4f GHz from %s to %s ns\
                 differ by %.2f MHz, more than %.2f MHz" $signal \
                 [expr {$first / 1e9}] [Nanoseconds $from] [Nanoseconds $middle] \
                 [expr {$second / 1e9}] [Nanoseconds $middle] [Nanoseconds $to] \
@@ -361,6 +361,50 @@ proc meter::average {data name from to} {
     set v1 [sample $data $name $to]
     set area [expr {$area + ($v0 + $v1) * ($to - $t0) / 2.0}]
     return [expr {$area / ($to - $from)}]
+}
+
+# Time average of a vector over the whole periods of CLOCK inside a window, from its first
+# rising edge there to its last, so that a ripple at the clock's rate averages out
+proc meter::cycle_average {data name clock threshold from to} {
+    set edges {}
+    foreach time [rising $data $clock $threshold] {
+        if {$time >= $from && $time <= $to} {
+            lappend edges $time
+        }
+    }
+    if {[llength $edges] < 2} {
+        error "meter: [llength $edges] rising edges of $clock between [Nanoseconds $from] and\
+                [Nanoseconds $to] ns, at least 2 needed"
+    }
+    return [average $data $name [lindex $edges 0] [lindex $edges end]]
+}
+
+# Cycle averages of a vector in two windows of LENGTH back to back from FROM, which must
+# agree within TOLERANCE, in the vector's unit. The figure is the later window's.
+proc meter::average_settled {data name clock threshold from length tolerance} {
+    if {$length <= 0} {
+        error "meter: window length [Nanoseconds $length] ns is not positive"
+    }
+    if {![is_number $tolerance] || $tolerance <= 0} {
+        error "meter: tolerance \"$tolerance\" is not a positive number"
+    }
+    set middle [expr {$from + $length}]
+    set to [expr {$from + 2 * $length}]
+    set times [Scale $data]
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "meter: windows [Nanoseconds $from] to [Nanoseconds $to] ns lie outside the data,\
+                which run from [Nanoseconds [lindex $times 0]] to [Nanoseconds [lindex $times end]] ns"
+    }
+    set first [cycle_average $data $name $clock $threshold $from $middle]
+    set second [cycle_average $data $name $clock $threshold $middle $to]
+    set drift [expr {$second - $first}]
+    if {abs($drift) > $tolerance} {
+        return -code error -errorcode {METER UNSETTLED} [format "meter: %s not settled, %.6g from %s to %s ns\
+                and %.6g from %s to %s ns differ by %.3g, more than %.3g" $name \
+                $first [Nanoseconds $from] [Nanoseconds $middle] \
+                $second [Nanoseconds $middle] [Nanoseconds $to] $drift $tolerance]
+    }
+    return [dict create average $second first $first drift $drift]
 }
 
 # Start-up: the first rising edge from which every average over COUNT periods,

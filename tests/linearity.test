@@ -85,4 +85,44 @@ test line-1.4 {equal x fails} -body {
     linearity::line_deviation {5 5 5} {1 2 3}
 } -returnCodes error -match glob -result {*every x is the same*}
 
+proc percent {result} {
+    list [lmap error [dict get $result errors] {format %.3f [expr {$error * 100}]}] \
+            [format %.3f [expr {[dict get $result worst] * 100}]] [dict get $result index]
+}
+
+test relative-1.1 {errors over the reference, with the worst and where it is} -body {
+    percent [linearity::relative_errors {8.4 16.9 25.28} {8.433 16.866 25.28}]
+} -result {{0.391 0.202 0.000} 0.391 0}
+
+test relative-1.2 {the worst is found first or last} -body {
+    list [percent [linearity::relative_errors {1.02 2.02 3.03} {1 2 3}]] \
+            [percent [linearity::relative_errors {1.01 2.02 3.06} {1 2 3}]]
+} -result {{{2.000 1.000 1.000} 2.000 0} {{1.000 1.000 2.000} 2.000 2}}
+
+test relative-1.3 {a pin at twice or at none of the current reads 100%} -body {
+    list [percent [linearity::relative_errors {16e-6 1e-12} {8e-6 8e-6}]]
+} -result {{{100.000 100.000} 100.000 0}}
+
+test relative-1.4 {a negative reference divides by its magnitude} -body {
+    percent [linearity::relative_errors {-1.01 1.01} {-1 1}]
+} -result {{1.000 1.000} 1.000 0}
+
+test relative-1.5 {lists of unequal length fail} -body {
+    linearity::relative_errors {1 2 3} {1 2}
+} -returnCodes error -result {linearity: 3 values against 2 references}
+
+test relative-1.6 {no values fail} -body {
+    linearity::relative_errors {} {}
+} -returnCodes error -result {linearity: 0 values against 0 references}
+
+test relative-1.7 {a value or reference that is no number fails} -body {
+    lmap pair {{x 1} {1 {}} {nan 1} {1 Inf}} {
+        catch {linearity::relative_errors [list [lindex $pair 0]] [list [lindex $pair 1]]}
+    }
+} -result {1 1 1 1}
+
+test relative-1.8 {a zero reference fails} -body {
+    linearity::relative_errors {1 2} {1 0}
+} -returnCodes error -result {linearity: reference 2 is zero}
+
 cleanupTests

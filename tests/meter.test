@@ -424,6 +424,83 @@ test settle_time-1.7 {a stuck ring fails} -body {
     meter::settle_time $tone v(flat) 0.6 0 9.5e-9 3.8e-9 1e6
 } -returnCodes error -match glob -result {*0 rising edges*}
 
+# A 4 GHz ring with a current of 5 uA under a 0.5 uA ripple at its rate, the same at twice
+# the size, and 5 uA drifting up or down by 0.2% a nanosecond, sampled every 2 ps to 10 ns
+proc ripple_data {} {
+    set pi [expr {acos(-1)}]
+    set columns {time v(out) v(flat) i(ripple) i(double) i(rise) i(fall)}
+    set data [dict create]
+    for {set index 0} {$index <= 5000} {incr index} {
+        set t [expr {$index * 2e-12}]
+        set wave [expr {sin(2 * $pi * 4e9 * $t)}]
+        set ripple [expr {5e-6 + 0.5e-6 * $wave}]
+        set values [list $t [expr {0.6 + 0.6 * $wave}] 0.0 $ripple [expr {2 * $ripple}] \
+                [expr {$ripple * (1 + 2e-3 * $t / 1e-9)}] [expr {$ripple * (1 - 2e-3 * $t / 1e-9)}]]
+        foreach name $columns value $values {
+            dict lappend data $name $value
+        }
+    }
+    return $data
+}
+set ripple [ripple_data]
+
+# Windows 1.0 to 2.125 ns and 2.125 to 3.25 ns each hold four and a half ring periods, and
+# their whole periods centre on 1.5 and 2.75 ns
+test cycle_average-1.1 {whole periods leave the ripple out, where a plain average keeps it} -body {
+    list [format %.4f [expr {[meter::cycle_average $ripple i(ripple) v(out) 0.6 1.0e-9 2.125e-9] * 1e6}]] \
+            [format %.4f [expr {[meter::average $ripple i(ripple) 1.0e-9 2.125e-9] * 1e6}]]
+} -result {5.0000 5.0354}
+
+test cycle_average-1.2 {twice the current reads twice the average} -body {
+    format %.4f [expr {[meter::cycle_average $ripple i(double) v(out) 0.6 1.0e-9 2.125e-9] * 1e6}]
+} -result 10.0000
+
+test cycle_average-1.3 {a window without two edges fails} -body {
+    meter::cycle_average $ripple i(ripple) v(out) 0.6 1.01e-9 1.2e-9
+} -returnCodes error -result {meter: 0 rising edges of v(out) between 1.010 and 1.200 ns, at least 2 needed}
+
+test cycle_average-1.4 {a stuck ring fails} -body {
+    meter::cycle_average $ripple i(ripple) v(flat) 0.6 1e-9 5e-9
+} -returnCodes error -match glob -result {*0 rising edges of v(flat)*}
+
+test average_settled-1.1 {a settled current passes within 0.1% over windows of partial periods} -body {
+    set result [meter::average_settled $ripple i(ripple) v(out) 0.6 1.0e-9 1.125e-9 5e-9]
+    list [format %.4f [expr {[dict get $result average] * 1e6}]] [format %.4f [expr {[dict get $result drift] * 1e6}]]
+} -result {5.0000 0.0000}
+
+test average_settled-1.2 {a rise of 0.2% a nanosecond passes a loose tolerance with the later window as the figure} -body {
+    set result [meter::average_settled $ripple i(rise) v(out) 0.6 1.0e-9 1.125e-9 20e-9]
+    list [format %.4f [expr {[dict get $result first] * 1e6}]] [format %.4f [expr {[dict get $result average] * 1e6}]]
+} -result {5.0150 5.0275}
+
+test average_settled-1.3 {a rise of 0.2% a nanosecond fails a tolerance of 0.1%} -body {
+    list [catch {meter::average_settled $ripple i(rise) v(out) 0.6 1.0e-9 1.125e-9 5e-9} message options] \
+            [dict get $options -errorcode] $message
+} -result {1 {METER UNSETTLED} {meter: i(rise) not settled, 5.01496e-06 from 1.000 to 2.125 ns and 5.02746e-06 from 2.125 to 3.250 ns differ by 1.25e-08, more than 5e-09}}
+
+test average_settled-1.4 {a fall of 0.2% a nanosecond fails as well} -body {
+    list [catch {meter::average_settled $ripple i(fall) v(out) 0.6 1.0e-9 1.125e-9 5e-9} message options] \
+            [dict get $options -errorcode]
+} -result {1 {METER UNSETTLED}}
+
+test average_settled-1.5 {windows past the end of the data fail} -body {
+    meter::average_settled $ripple i(ripple) v(out) 0.6 8e-9 1.125e-9 5e-9
+} -returnCodes error -match glob -result {*windows 8.000 to 10.250 ns lie outside the data*}
+
+test average_settled-1.6 {a window of no length fails} -body {
+    meter::average_settled $ripple i(ripple) v(out) 0.6 1e-9 0 5e-9
+} -returnCodes error -match glob -result {*is not positive}
+
+test average_settled-1.7 {a tolerance that is no positive number fails} -body {
+    lmap tolerance {0 -5e-9 nan 5nA {}} {
+        catch {meter::average_settled $ripple i(ripple) v(out) 0.6 1e-9 1.125e-9 $tolerance}
+    }
+} -result {1 1 1 1 1}
+
+test average_settled-1.8 {an unknown vector fails} -body {
+    meter::average_settled $ripple i(nothing) v(out) 0.6 1e-9 1.125e-9 5e-9
+} -returnCodes error -match glob -result {*no vector "i(nothing)"*}
+
 test windows-1.1 {windows of the staircase, with codes and bounds} -body {
     set result [meter::windows $stair $bits 0.6 0 1 10e-9 14.5e-9]
     lmap window $result {lindex $window 1}
