@@ -8,7 +8,7 @@ set trim 16
 # V_TOP at codes 0 and 63 from the running ring. Only voltages are read here, so the run
 # takes a 10 ps step instead of the ring's converged 3 ps, and short settles, because a few
 # millivolts of V_TOP move the cascoded units' currents far less than their mismatch.
-set ends [circuit::ring_run dnl_ring $static $trim [circuit::plan {0 63} 0 3e-9 1.5e-9 0] 10e-12]
+set ends [circuit::ring_run dnl_ring $static $trim [circuit::plan {0 63} 0 3e-9 1.5e-9 average] 10e-12]
 set low [dict get [lindex $ends 0] v_top]
 set high [dict get [lindex $ends 1] v_top]
 

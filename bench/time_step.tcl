@@ -129,8 +129,8 @@ switch -- $mode {
         set stepped 25e-9
         set length $circuit::length
         set tolerance $circuit::tolerance
-        set plan [list [list 0 0 [expr {$start - $length - $circuit::guard}] $length 0] \
-                [list 63 0 [expr {$stepped - $length - $circuit::guard}] $length 0]]
+        set plan [list [list 0 0 [expr {$start - $length - $circuit::guard}] $length average] \
+                [list 63 0 [expr {$stepped - $length - $circuit::guard}] $length average]]
         circuit::ring_run settle $static $trim::nominal $plan
         set wave [meter::load [file join $folder settle.dat]]
         set changes [meter::windows $wave [circuit::code_bits] $threshold 1e-9 [expr {$start + 2e-9}] 0 0]

@@ -7,6 +7,7 @@ namespace eval circuit {
     variable root [file dirname $here]
     variable runs 0
     variable seconds [dict create]
+    variable cpu_seconds [dict create]
 
     # Time step of every deck that holds the ring (doc/time_step.md)
     variable method trap
@@ -21,22 +22,53 @@ namespace eval circuit {
     # Calibration and nine-code steps: settling after the start, after a full-scale code
     # step and after a 7-code staircase step, then two windows back to back that must agree
     # within the tolerance. Each step ends 0.2 ns after its last window, because bit skew can
-    # bring the next change forward. Each settle is 2 ns over the longest measured for its
-    # process (doc/time_step.md, doc/stair_settle.md). The servo is slowest in ss silicon,
-    # so ss runs, and runs with no process given, take the longer set. They must be
-    # measured again whenever the bias or the top node changes.
+    # bring the next change forward. Each settle is 2 ns over the longest measured at its
+    # process's corners (doc/time_step.md, doc/stair_settle.md), and they must be measured
+    # again whenever the bias or the top node changes. The servo is slowest in ss silicon.
+    # A process measured at none of these corners, or a run with no process given, takes
+    # the longest of each settle.
     variable settles {
-        ss    {19.25e-9 15.5e-9 11.25e-9}
-        other {7.25e-9 9.25e-9 6.5e-9}
+        tt {7.25e-9 9.25e-9 6.5e-9}
+        ss {19.25e-9 15.5e-9 11.25e-9}
+        ff {7.25e-9 9.25e-9 6.5e-9}
     }
-    variable process [expr {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) ne "ss"
-            && $::env(SIGNOFF_PROCESS) ne "" ? "other" : "ss"}]
-    lassign [dict get $settles $process] settle step_settle stair_settle
     variable length 3.8e-9
     variable tolerance 1e6
     variable guard 0.2e-9
+
+    # Test-mode steps: the pin current's settle after the TEST_EN edge and after a code
+    # step, its window, and the tolerance of its two windows as a fraction of the
+    # in-circuit current at the same code. The pin carries the ring's ripple (0.27 to
+    # 0.34 uA peak to peak, 3% of code 7), so each window averages whole ring periods.
+    # Two such 1 ns windows agreed within 0.1% from 2.30 ns after the TEST_EN edge and
+    # from 2.15 ns after a code step at ss_cold (1.85 and 1.95 ns at tt), and every 1 ns
+    # average lay within 0.1% of the final current from 2.70 ns on. The settles are about
+    # 2 ns over the pair figures, from one scratch run a corner at codes 63 and then 7 to
+    # 63 in test mode, each held 8 ns or more.
+    variable test_settle 4.5e-9
+    variable test_step_settle 4.25e-9
+    variable test_length 1e-9
+    variable current_tolerance 1e-3
 }
 source [file join $circuit::here meter.tcl]
+
+# Settles of PROCESS: its own where it was measured, else the longest of each
+proc circuit::settles_of {process} {
+    variable settles
+    if {[dict exists $settles $process]} {
+        return [dict get $settles $process]
+    }
+    set longest {0 0 0}
+    foreach values [dict values $settles] {
+        set longest [lmap old $longest new $values {expr {max($old, $new)}}]
+    }
+    return $longest
+}
+
+namespace eval circuit {
+    variable process [expr {[info exists ::env(SIGNOFF_PROCESS)] ? $::env(SIGNOFF_PROCESS) : ""}]
+    lassign [settles_of $process] settle step_settle stair_settle
+}
 
 proc circuit::setting {name} {
     if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
@@ -223,32 +255,59 @@ proc circuit::transient {stop {maxStep {}}} {
     return "tran 1p [format %.6g $stop] 0 [format %.6g $maxStep]"
 }
 
-# Ring-run plans: a list of steps, each {code test_enable settle length counted}. A
-# counted step measures its frequency in two windows of LENGTH after SETTLE, one that
-# is not counted takes its averages over one window.
-proc circuit::plan {codes {testEnable 0} {settle {}} {length {}} {counted 1}} {
+# Ring-run plans: a list of steps, each {code test_enable settle length kind}. After SETTLE
+# a frequency step counts OUT in two windows of LENGTH and a current step averages the
+# test pin's current in two windows, each pair proving the step settled. An average step
+# takes its averages over one window.
+proc circuit::plan {codes {testEnable 0} {settle {}} {length {}} {kind frequency}} {
     foreach setting {settle length} {
         if {[set $setting] eq ""} {
             set $setting [set circuit::$setting]
         }
     }
-    lmap code $codes {list $code $testEnable $settle $length $counted}
+    if {$kind ni {frequency current average}} {
+        error "circuit: step kind \"$kind\" is none of frequency, current and average"
+    }
+    lmap code $codes {list $code $testEnable $settle $length $kind}
+}
+
+# Test-mode staircase at CODES, each step proving its pin current settled
+proc circuit::test_plan {codes} {
+    variable test_settle
+    variable test_step_settle
+    variable test_length
+    concat [plan [lindex $codes 0] 1 $test_settle $test_length current] \
+            [plan [lrange $codes 1 end] 1 $test_step_settle $test_length current]
 }
 
 proc circuit::duration {step} {
     variable guard
-    lassign $step code enable settle length counted
-    return [expr {$settle + ($counted ? 2 : 1) * $length + $guard}]
+    lassign $step code enable settle length kind
+    return [expr {$settle + ($kind eq "average" ? 1 : 2) * $length + $guard}]
 }
 
 # One transient of the whole circuit at a static and trim code, stepping through PLAN.
-# Returns a dict for each step with its window and averages. A counted step's figures
-# come from its later window, after the earlier one has shown the run settled.
+# Returns a dict for each step with its window and averages. A frequency or current step
+# takes its figures from its later window, after the earlier one has shown it settled.
+# A run whose two windows disagree at any step runs once more with every settle doubled
+# before it fails, because a corner or sample away from the measured ones can settle slower.
 proc circuit::ring_run {name static trim plan {maxStep {}}} {
-    variable tolerance
-    if {$maxStep ne "" && [lsearch -index 4 $plan 1] >= 0} {
+    if {$maxStep ne "" && [lsearch -index 4 $plan frequency] >= 0} {
         error "circuit: $name counts frequencies, which need the common time step"
     }
+    try {
+        return [Ring_run $name $static $trim $plan $maxStep]
+    } trap {CIRCUIT UNSETTLED} {message} {
+        set rerun ${name}_doubled
+        puts "rerun: $message"
+        puts "rerun: $name runs once more as $rerun with every settle doubled"
+        set doubled [lmap step $plan {lset step 2 [expr {2 * [lindex $step 2]}]}]
+        return [Ring_run $rerun $static $trim $doubled $maxStep]
+    }
+}
+
+proc circuit::Ring_run {name static trim plan maxStep} {
+    variable cpu_seconds
     set vdd [setting VDD]
     set schedule {}
     set time 0.0
@@ -259,29 +318,42 @@ proc circuit::ring_run {name static trim plan {maxStep {}}} {
     }
     set stop [expr {$time + 0.5e-9}]
     set data [file join [setting DIR] $name.dat]
+    set saved [concat [probes] v(test_en)]
 
     set body [sources $static $trim $schedule]
     append body "\n* kick one ring node, the symmetric ring can sit at its trip point\n"
     append body ".ic v(xdut.xring.n1)=0.3\n"
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append body "save [join [probes] { }]\n"
-    append body "[transient $stop $maxStep]\n"
-    append body "wrdata $data [join [probes] { }]\n"
+    append body "save [join $saved { }]\n"
+    append body "[transient $stop $maxStep]\nrusage trantime\n"
+    append body "wrdata $data [join $saved { }]\n"
     append body ".endc\n"
     deck $name "$name: static $static, trim $trim, codes [lmap step $plan {lindex $step 0}]" $body
-    run $name
+    # ngspice's own CPU time of the transient, which the load on the machine leaves alone
+    set log [run $name]
+    if {![regexp -line {^Transient analysis time = (\S+)} $log -> cpu]} {
+        error "circuit: $name logged no transient analysis time"
+    }
+    dict set cpu_seconds $name $cpu
 
-    set wave [meter::load $data]
-    set threshold [expr {$vdd / 2.0}]
+    return [measure_steps $name [meter::load $data] $plan [expr {$vdd / 2.0}]]
+}
+
+# Figures of each step of PLAN in the waves of one run, with THRESHOLD for OUT and the
+# code bits. A disagreement of two windows fails with the error code CIRCUIT UNSETTLED.
+proc circuit::measure_steps {name wave plan threshold} {
+    variable tolerance
+    variable current_tolerance
     set result {}
-    foreach step $plan {time code enable} $schedule {
-        lassign $step code enable settle length counted
-        set span [expr {($counted ? 2 : 1) * $length}]
+    set time 0.0
+    foreach step $plan {
+        lassign $step code enable settle length kind
+        set span [expr {($kind eq "average" ? 1 : 2) * $length}]
+        set duration [duration $step]
         if {$time == 0} {
             # The first step holds from the start, so its window is placed by the clock.
             set window [list 0 $code $settle [expr {$settle + $span}]]
         } else {
-            set duration [duration $step]
             set found [meter::windows $wave [code_bits] $threshold \
                     [expr {$time - $duration / 2}] [expr {$time + $duration / 2}] $settle $span]
             if {[llength $found] != 1} {
@@ -295,24 +367,53 @@ proc circuit::ring_run {name static trim plan {maxStep {}}} {
         }
         set frequency {}
         set earlier {}
-        if {$counted} {
-            if {[catch {meter::settled $wave v(out) $threshold $from $length $tolerance} found]} {
-                error "circuit: $name, code $code: $found"
+        set current {}
+        set earlierCurrent {}
+        try {
+            switch -- $kind {
+                frequency {
+                    set found [meter::settled $wave v(out) $threshold $from $length $tolerance]
+                    set frequency [dict get $found frequency]
+                    set earlier [dict get $found first]
+                    set from [expr {$to - $length}]
+                }
+                current {
+                    set reference [In_circuit $result $code]
+                    set found [meter::average_settled $wave i(vitest) v(out) $threshold $from \
+                            $length [expr {$current_tolerance * abs($reference)}]]
+                    set current [dict get $found average]
+                    set earlierCurrent [dict get $found first]
+                    set from [expr {$to - $length}]
+                }
             }
-            set frequency [dict get $found frequency]
-            set earlier [dict get $found first]
-            set from [expr {$to - $length}]
+        } trap {METER UNSETTLED} {message} {
+            return -code error -errorcode {CIRCUIT UNSETTLED} "circuit: $name, code $code: $message"
+        } on error {message} {
+            error "circuit: $name, code $code: $message"
         }
         lappend result [dict create code $code test_enable $enable from $from to $to \
                 frequency $frequency earlier_frequency $earlier \
+                i_pin $current earlier_i_pin $earlierCurrent \
                 v_top [meter::average $wave v(xdut.top) $from $to] \
                 v_dyn [meter::average $wave v(xdut.dyn) $from $to] \
                 i_static [meter::average $wave i(v.xdut.vsense_static) $from $to] \
                 i_dynamic [meter::average $wave i(v.xdut.vsense_dynamic) $from $to] \
                 i_test [meter::average $wave i(vitest) $from $to] \
                 i_supply [meter::average $wave i(vdd) $from $to]]
+        set time [expr {$time + $duration}]
     }
     return $result
+}
+
+# In-circuit current of the latest normal-mode step at CODE among RESULTS, which sets
+# the tolerance of a test-mode step at that code
+proc circuit::In_circuit {results code} {
+    foreach step [lreverse $results] {
+        if {[dict get $step code] == $code && ![dict get $step test_enable]} {
+            return [dict get $step i_dynamic]
+        }
+    }
+    error "the run has no normal-mode step at code $code before its test-mode step"
 }
 
 # Test-pin currents at the codes FIRST to LAST by STEP, with the test mux on and the pin

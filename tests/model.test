@@ -152,10 +152,10 @@ test confirm-1.2 {code 0 from the start settle, then code 63 after the step sett
     fake_run {0 4.25e9 63 3.76e9}
     trim::confirm 30 18
     lmap step $::plan {
-        lassign $step code enable settle length counted
-        list $code $enable [expr {$settle == ($code ? $circuit::step_settle : $circuit::settle)}] $counted
+        lassign $step code enable settle length kind
+        list $code $enable [expr {$settle == ($code ? $circuit::step_settle : $circuit::settle)}] $kind
     }
-} -result {{0 0 1 1} {63 0 1 1}}
+} -result {{0 0 1 frequency} {63 0 1 frequency}}
 
 test confirm-1.3 {a lower frequency at code 0 gives a negative span, not a swapped one} -body {
     fake_run {0 3.76e9 63 4.25e9}
