@@ -89,6 +89,56 @@ proc time_step::choose {ring rows} {
     return $chosen
 }
 
+# Longest start and step settle of each process over its corners, in ns, each with the
+# corner that gave it, and the corners measured
+proc time_step::longest_settles {settle} {
+    set longest [dict create]
+    dict for {corner figures} $settle {
+        set process [lindex [split $corner _] 0]
+        if {![dict exists $longest $process]} {
+            dict set longest $process [dict create corners {}]
+        }
+        dict set longest $process corners [concat [dict get $longest $process corners] $corner]
+        foreach {name figure} {start start_settle_ns step step_settle_ns} {
+            set value [value $figures $figure]
+            if {![dict exists $longest $process $name] || [lindex [dict get $longest $process $name] 0] < $value} {
+                dict set longest $process $name [list $value $corner]
+            }
+        }
+    }
+    return $longest
+}
+
+# The settles that tcl/circuit.tcl gives each process must cover the longest measured
+proc time_step::check_settles {longest} {
+    dict for {process found} $longest {
+        lassign [circuit::settles_of $process] startSettle stepSettle
+        foreach name {start step} {
+            set given [expr {[set ${name}Settle] * 1e9}]
+            lassign [dict get $found $name] needed corner
+            if {$given < $needed} {
+                error "time_step: the $name settle of $process runs is $given ns, $corner needs $needed ns"
+            }
+        }
+    }
+}
+
+proc time_step::settle_table {longest} {
+    set out "| Process | Measured at | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |\n"
+    append out "|---|---|---|---|---|---|\n"
+    dict for {process found} $longest {
+        lassign [circuit::settles_of $process] startSettle stepSettle
+        lassign [dict get $found start] start startCorner
+        lassign [dict get $found step] step stepCorner
+        append out [format "| %s | %s | %.2f | %.2f (%s) | %.2f | %.2f (%s) |\n" $process \
+                [join [dict get $found corners] {, }] [expr {$startSettle * 1e9}] $start $startCorner \
+                [expr {$stepSettle * 1e9}] $step $stepCorner]
+    }
+    lassign [circuit::settles_of {}] startSettle stepSettle
+    append out [format "| any other | none | %.2f | | %.2f | |\n" [expr {$startSettle * 1e9}] [expr {$stepSettle * 1e9}]]
+    return $out
+}
+
 proc time_step::step_text {step} {
     return "[string trimright [string trimright [format %.3f $step] 0] .] ps"
 }
@@ -146,26 +196,11 @@ proc time_step::document {folder} {
 
     # Settling, which the calibration settles of each process must cover
     set settle [dict create]
-    set longest [dict create]
     foreach corner $allCorners {
-        set figures [figures [file join $folder settle spec settle $corner command.log]]
-        dict set settle $corner $figures
-        set group [expr {[string match ss_* $corner] ? "ss" : "other"}]
-        foreach {name figure} {start start_settle_ns step step_settle_ns} {
-            set key [list $group $name]
-            if {![dict exists $longest $key] || [dict get $longest $key] < [value $figures $figure]} {
-                dict set longest $key [value $figures $figure]
-            }
-        }
+        dict set settle $corner [figures [file join $folder settle spec settle $corner command.log]]
     }
-    dict for {key needed} $longest {
-        lassign $key group name
-        lassign [dict get $circuit::settles $group] startSettle stepSettle
-        set given [expr {[set ${name}Settle] * 1e9}]
-        if {$given < $needed} {
-            error "time_step: the $name settle of $group runs is $given ns, the runs need $needed ns"
-        }
-    }
+    set longest [longest_settles $settle]
+    check_settles $longest
     set windowNs [expr {$circuit::length * 1e9}]
 
     set out "# Time step and settling\n\n"
@@ -255,9 +290,9 @@ proc time_step::document {folder} {
     append out "many nanoseconds after the ring has started. Each counted step therefore waits for\n"
     append out "the start settle after the start, or the step settle after a full-scale code change, and\n"
     append out "then counts two windows"
-    append out [format " of %.1f ns back to back, which must agree within 1 MHz or the bench\n" $windowNs]
-    append out "fails. The figure is"
-    append out " the later window.\n\n"
+    append out [format " of %.1f ns back to back, which must agree within 1 MHz. The figure is\n" $windowNs]
+    append out "the later window. A run whose windows disagree runs once more with every settle doubled,\n"
+    append out "says so in its log, and fails if they disagree again.\n\n"
     append out "The settle below is the earliest start of the window pair after which every pair along\n"
     append out "one long run agrees within 1 MHz, and the error is that later window's against the last\n"
     append out "window of the segment. The run holds a static code near f_H, from the servoed static\n"
@@ -272,18 +307,13 @@ proc time_step::document {folder} {
                 [value $figures start_final_ghz] [value $figures step_settle_ns] \
                 [value $figures step_error_mhz] [value $figures step_final_ghz]]
     }
-    append out "\nThe settles that tcl/circuit.tcl gives each process, against the longest measured:\n\n"
-    append out "| Process | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |\n"
-    append out "|---|---|---|---|---|\n"
-    foreach {group label} {ss ss other "tt and ff"} {
-        lassign [dict get $circuit::settles $group] startSettle stepSettle
-        append out [format "| %s | %.2f | %.2f | %.2f | %.2f |\n" $label [expr {$startSettle * 1e9}] \
-                [dict get $longest [list $group start]] [expr {$stepSettle * 1e9}] \
-                [dict get $longest [list $group step]]]
-    }
-    append out "\nThe servo is slowest in ss silicon, so ss runs take the longer pair. Both settles follow the\n"
-    append out "static DAC's bias and the top node, so they are measured again with `make time-step`\n"
-    append out "whenever either changes, and set from this table.\n"
+    append out "\nThe settles that tcl/circuit.tcl gives each process, against the longest measured at\n"
+    append out "its corners:\n\n"
+    append out [settle_table $longest]
+    append out "\nThe servo is slowest in ss silicon, so ss runs take the longer pair. A process measured at\n"
+    append out "none of these corners, or a run with no process given, takes the longest of each settle.\n"
+    append out "Both settles follow the static DAC's bias and the top node, so they are measured again\n"
+    append out "with `make time-step` whenever either changes, and set from this table.\n"
     return $out
 }
 

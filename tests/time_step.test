@@ -81,4 +81,51 @@ test figures-1.1 {a missing log fails} -body {
     time_step::figures [file join $root tests cases missing.log]
 } -returnCodes error -match glob -result {*no log at*}
 
+# Settle figures of each corner, start and step in ns, as the settle bench logs them
+proc settle_figures {values} {
+    set result [dict create]
+    foreach {corner start step} $values {
+        dict set result $corner [dict create path $corner start_settle_ns $start step_settle_ns $step]
+    }
+    return $result
+}
+
+test settles-1.1 {the longest of each process, with its corner and the corners measured} -body {
+    set longest [time_step::longest_settles [settle_figures {
+        tt 5.0 6.75 ss_cold 17.25 13.5 ss_hot 14.75 12.25 ff_cold 4.5 6.0 ff_hot 5.25 7.25}]]
+    list [dict get $longest ss] [dict get $longest tt]
+} -result {{corners {ss_cold ss_hot} start {17.25 ss_cold} step {13.5 ss_cold}} {corners tt start {5.0 tt} step {6.75 tt}}}
+
+test settles-1.2 {the longest is found at either corner, start and step apart} -body {
+    set longest [time_step::longest_settles [settle_figures {ss_cold 14.75 13.5 ss_hot 17.25 12.25}]]
+    list [dict get $longest ss start] [dict get $longest ss step]
+} -result {{17.25 ss_hot} {13.5 ss_cold}}
+
+test settles-1.3 {settles within those of tcl/circuit.tcl pass} -body {
+    time_step::check_settles [time_step::longest_settles [settle_figures {tt 5.0 6.75 ss_cold 17.25 13.5 ff_hot 5.25 7.25}]]
+} -result {}
+
+test settles-1.4 {a step settle longer than its process is given fails} -body {
+    time_step::check_settles [time_step::longest_settles [settle_figures {tt 5.0 6.75 ff_cold 4.5 9.5}]]
+} -returnCodes error -result {time_step: the step settle of ff runs is 9.25 ns, ff_cold needs 9.5 ns}
+
+test settles-1.5 {a start settle longer than its process is given fails} -body {
+    time_step::check_settles [time_step::longest_settles [settle_figures {tt 7.5 6.75}]]
+} -returnCodes error -result {time_step: the start settle of tt runs is 7.25 ns, tt needs 7.5 ns}
+
+test settles-1.6 {the table gives each process its corners and a row for the others} -body {
+    time_step::settle_table [time_step::longest_settles [settle_figures {
+        tt 5.0 6.75 ss_cold 17.25 13.5 ss_hot 14.75 12.25 ff_cold 4.5 6.0 ff_hot 5.25 7.25}]]
+} -result {| Process | Measured at | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |
+|---|---|---|---|---|---|
+| tt | tt | 7.25 | 5.00 (tt) | 9.25 | 6.75 (tt) |
+| ss | ss_cold, ss_hot | 19.25 | 17.25 (ss_cold) | 15.50 | 13.50 (ss_cold) |
+| ff | ff_cold, ff_hot | 7.25 | 5.25 (ff_hot) | 9.25 | 7.25 (ff_hot) |
+| any other | none | 19.25 | | 15.50 | |
+}
+
+test settles-1.7 {a missing figure fails} -body {
+    time_step::longest_settles [dict create tt [dict create path tt.log start_settle_ns 5.0]]
+} -returnCodes error -result {time_step: tt.log has no step_settle_ns}
+
 cleanupTests
