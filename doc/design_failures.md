@@ -175,6 +175,31 @@ sweep takes about half the time, and the currents agree within 1e-7. A sweep of 
 codes, seven apart, keeps its jumps, because nine points with gmin stepping cost less than
 449 ramped ones.
 
+**The test-mode row never saw the test pin.** test_error_pct came from a DC deck of the
+reference, the dynamic DAC and the mux alone, with TOP held by an ideal 0.9 V source and the
+enable tied high, and no whole-circuit run raised TEST_EN. A top level whose mux never
+switched would still have passed the row. The nine-code run now follows its staircase with a
+second one of the same nine codes with TEST_EN raised through the top level's port, and
+test_error_pct compares the pin current there with the in-circuit current of the normal step
+at the same code. The DC deck stays beside it as test_error_dc_pct. In `signoff sim
+signoff/odisweep.toml nine_codes --corner tt` (schematic with the extracted array) the row
+reads 0.1478% (code 63) and the DC deck 0.0817%. The same command on a scratch copy with
+TEST_EN tied low at the mux in spice/odisweep.spice reads 100.0001% and misses the row,
+while its DC deck still reads 0.0812%. The tie is not kept as a planted fault, because the
+nine-code bench is too long to run again at every corner. The test steps lengthen the tt
+staircase from 129.95 to 188.25 ns, and its transient from 405 to 562 CPU-seconds (ngspice's
+own CPU time of the transient, from that run and from the same command on commit 66d239a
+with that time logged).
+
+**Time averages of the test pin did not settle.** The pin carries the ring's ripple, 0.27 to
+0.34 uA peak to peak, which is 3.5% of the code-7 current at tt. Two 1 ns windows back to
+back can therefore differ by more than 0.1% only because of where they cut a ring period. In
+a scratch run at tt (code 63 in normal mode, then codes 7 to 63 in test mode, each held 8 ns
+or more) such time windows at code 7 first agreed within 0.1% 12.5 ns after the TEST_EN edge.
+Each window now averages whole ring periods, from its first rising edge of OUT to its last,
+and the same windows agree 1.85 ns after the edge at tt and 2.30 ns at ss_cold. The test
+steps wait 4.5 ns after the edge and 4.25 ns after a code step.
+
 **Integer LSB in the linearity figures.** The endpoint LSB was computed in integer arithmetic
 when the currents were given as integers, which read a missing code as DNL 1.0 instead of
 0.97. The unit tests caught it and the LSB is now computed in floating point.
