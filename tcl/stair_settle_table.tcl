@@ -143,9 +143,8 @@ The nine-code staircase steps the dynamic code by 7 at a time, a ninth of the fu
 step that the calibration's step settle is measured on (doc/time_step.md), so the top
 node and the servo move less and the frequency settles sooner. Each row takes the eight
 in-circuit steps from code 14 to 63 of one staircase run, which held every code for the
-time given before its two windows. The test-mode steps that follow in the same run are
-left out. The settle is the earliest offset after the code change
-from which every pair of [format %.1f [expr {$circuit::length * 1e9}]] ns windows up to the next change agrees within
+time given before its two windows, and leaves out the test-mode steps that follow them in
+the same run. The settle is the earliest offset after the code change from which every pair of [format %.1f [expr {$circuit::length * 1e9}]] ns windows up to the next change agrees within
 [format %.0f [expr {$circuit::tolerance / 1e6}]] MHz (meter::settle_time on a 0.25 ns grid), the worst of the eight steps, and the
 error is the later window there against the last window before the next change.
 

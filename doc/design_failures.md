@@ -183,9 +183,10 @@ second one of the same nine codes with TEST_EN raised through the top level's po
 test_error_pct compares the pin current there with the in-circuit current of the normal step
 at the same code. The DC deck stays beside it as test_error_dc_pct. In `signoff sim
 signoff/odisweep.toml nine_codes --corner tt` (schematic with the extracted array) the row
-reads 0.1478% (code 63) and the DC deck 0.0817%. The same command on a scratch copy with
-TEST_EN tied low at the mux in spice/odisweep.spice reads 100.0001% and misses the row,
-while its DC deck still reads 0.0812%. The tie is not kept as a planted fault, because the
+reads 0.1478% (code 63) and the DC deck 0.0817%, and at ss_cold 0.1339% (code 56) against
+0.0939%. The same command at tt on a scratch copy with TEST_EN tied low at the mux in
+spice/odisweep.spice reads 100.0001% and misses the row, while its DC deck still reads
+0.0812%. The tie is not kept as a planted fault, because the
 nine-code bench is too long to run again at every corner. The test steps lengthen the tt
 staircase from 129.95 to 188.25 ns, and its transient from 405 to 562 CPU-seconds (ngspice's
 own CPU time of the transient, from that run and from the same command on commit 66d239a
