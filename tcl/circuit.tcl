@@ -329,6 +329,7 @@ proc circuit::Ring_run {name static trim plan maxStep} {
     append body "wrdata $data [join $saved { }]\n"
     append body ".endc\n"
     deck $name "$name: static $static, trim $trim, codes [lmap step $plan {lindex $step 0}]" $body
+
     # ngspice's own CPU time of the transient, which the load on the machine leaves alone
     set log [run $name]
     if {![regexp -line {^Transient analysis time = (\S+)} $log -> cpu]} {
