@@ -166,8 +166,15 @@ proc circuit::sources {static trim schedule {testVolts 0.6} {ramp 0}} {
         append text "Vdd vdd 0 {vdd}\n"
     }
 
+    # With the ramp the reference and the test pin rise with the supply, because nothing on
+    # the same rail can drive a current before VDD is up.
     append text "\n* 20 uA reference with its source impedance\n"
-    append text "Iref vdd iref 20u\nRiref iref 0 1meg\nCiref iref 0 1p\n"
+    if {$ramp} {
+        append text "Iref vdd iref PWL(0 0 10n 20u)\n"
+    } else {
+        append text "Iref vdd iref 20u\n"
+    }
+    append text "Riref iref 0 1meg\nCiref iref 0 1p\n"
 
     append text "\n* static and trim codes through 1 kohm\n"
     foreach {prefix value count} [list static $static 6 trim $trim 5] {
@@ -180,7 +187,12 @@ proc circuit::sources {static trim schedule {testVolts 0.6} {ramp 0}} {
     }
 
     append text "\n* test pin held through 50 ohm, with its ammeter\n"
-    append text "Vtest test_drive 0 $testVolts\nRtest test_drive test_sense 50\nVitest test_sense test 0\n"
+    if {$ramp} {
+        append text "Vtest test_drive 0 PWL(0 0 10n $testVolts)\n"
+    } else {
+        append text "Vtest test_drive 0 $testVolts\n"
+    }
+    append text "Rtest test_drive test_sense 50\nVitest test_sense test 0\n"
 
     append text "\n* code staircase and test enable, 50 ps edges through 1 kohm\n"
     for {set bit 0} {$bit < 6} {incr bit} {

@@ -64,4 +64,24 @@ test settle-1.4 {every settle is shorter for tt than for ss, start, full step an
     lmap short [settles tt] long [settles ss] {expr {$short < $long}}
 } -result {1 1 1}
 
+# Source lines of a bench, by name
+proc source_line {text name} {
+    foreach line [split $text \n] {
+        if {[string match "$name *" $line]} {
+            return $line
+        }
+    }
+    error "no $name"
+}
+
+test sources-1.1 {a ramped run brings the reference and the test pin up with the supply} -body {
+    set text [circuit::sources 30 16 {0 0 0} 0.6 1]
+    lmap name {Vdd Iref Vtest} {source_line $text $name}
+} -result {{Vdd vdd 0 PWL(0 0 10n {vdd})} {Iref vdd iref PWL(0 0 10n 20u)} {Vtest test_drive 0 PWL(0 0 10n 0.6)}}
+
+test sources-1.2 {a run on a steady supply keeps steady sources} -body {
+    set text [circuit::sources 30 16 {0 0 0} 0.75]
+    lmap name {Vdd Iref Vtest} {source_line $text $name}
+} -result {{Vdd vdd 0 {vdd}} {Iref vdd iref 20u} {Vtest test_drive 0 0.75}}
+
 cleanupTests

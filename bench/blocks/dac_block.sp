@@ -4,10 +4,11 @@
 
 .option method=gear reltol=1e-4
 
-* supply ramped from zero in 10 ns, reference current already on
-* The dc values set up the code 63 compliance sweep after the transient.
+* Supply, reference current and the bench's held nodes ramped from zero in 10 ns, so that
+* nothing flows before the rail. The dc values set up the code 63 compliance sweep after
+* the transient.
 Vdd vdd 0 dc {vdd} pwl(0 0 10n {vdd})
-Iref 0 iref 20u
+Iref 0 iref dc 20u pwl(0 0 10n 20u)
 Rref iref 0 1meg
 Cref iref 0 1p
 
@@ -63,19 +64,19 @@ Vtest_en test_en_src 0 dc {vdd} pwl(0 0 10n {vdd})
 Rtest_en test_en_src test_en 1k
 
 * test pin at 0.9 V
-Vtest test_src 0 0.9
+Vtest test_src 0 dc 0.9 pwl(0 0 10n 0.9)
 Rtest test_src test_meter 50
 Vmeter test_meter test 0
 
 * ring top node stand-in at 0.9 V
-Vtop top_src 0 0.9
+Vtop top_src 0 dc 0.9 pwl(0 0 10n 0.9)
 Rtop top_src top_meter 50
 Vtop_meter top_meter top 0
 
 * IBIAS sunk from the static DAC's servo, code 32, its top node at 0.9 V through 50 ohm, on
 * its own supply so that the servo stays out of the power figure
 Vdd_static vdd_static 0 dc {vdd} pwl(0 0 10n {vdd})
-Vstatic_top static_top_src 0 0.9
+Vstatic_top static_top_src 0 dc 0.9 pwl(0 0 10n 0.9)
 Rstatic_top static_top_src static_top 50
 Rstatic_low 0 static_low 1k
 Rstatic_high vdd_static static_high 1k
