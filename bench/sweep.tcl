@@ -27,7 +27,8 @@ file link -symbolic [file join $folder dds.vvp] $image
 # and the next registers the first code, 16. The triangle takes seven more steps and the
 # spare step back to code 0 is the last one measured. The run stops once its window ends.
 set clock 25e-9
-set release 37.5e-9
+# 10 ns or more after the slowest start-up, with the reference rising with the supply
+set release 62.5e-9
 set delay 10e-9
 set length 14.8e-9
 set first [expr {(floor($release / $clock) + 2) * $clock}]

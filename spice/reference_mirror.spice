@@ -2,9 +2,8 @@
 .subckt reference_mirror VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS VBN VCN
 
 * input diode and cascoded copies
-* The input diode has no cascode of its own, so IREF sits at one VGS (about 0.5 V) and the
-* pin settles on the reference current alone, before VDD is up. The copies are cascoded from a resistor branch that
-* puts their VDS close to the input VGS.
+* The input diode has no cascode of its own, so IREF sits at one VGS (about 0.5 V). The
+* copies are cascoded from a resistor branch that puts their VDS close to the input VGS.
 XMIN IREF IREF VSS VSS sg13_lv_nmos w=2u l=1u                 $ input unit, 20 uA near 0.5 V
 XRCAS VDD VCASN VSS rhigh w=0.5u l=7u                         $ about 20 kohm, 18 uA so VCASN shrugs off the IBIAS node's swing
 XMCASD VCASN VCASN VSS VSS sg13_lv_nmos w=1.2u l=8u ng=3      $ three long narrow fingers put VCASN near 0.9 V
@@ -48,6 +47,16 @@ XMDETLOAD KICK VBP VDD VDD sg13_lv_pmos w=2.1u l=0.5u ng=2    $ two legs
 XMKICKP KICKB KICK VDD VDD sg13_lv_pmos w=0.5u l=0.13u        $ inverter, minimum
 XMKICKN KICKB KICK VSS VSS sg13_lv_nmos w=0.36u l=0.13u       $ inverter, minimum
 XMKICK VBN KICKB VDD VDD sg13_lv_pmos w=2u l=0.5u             $ a few hundred uA into the array gates
+
+* start-up kick on IREF
+* The reference rises with the supply and alone would need about 28 ns to charge the pin
+* and the mirror gates. A PMOS charges IREF until a copy of the input current outpulls
+* the resistor, about 60% of 20 uA at tt, and stays off in steady state.
+XMSTARTC START IREF VSS VSS sg13_lv_nmos w=2u l=1u            $ one input unit, 20 uA in steady state
+XRSTART VDD START VSS rppd w=0.5u l=95u                       $ about 48 kohm, threshold near 12 uA, rppd for its small spread
+XMSTARTP STARTB START VDD VDD sg13_lv_pmos w=0.5u l=0.13u     $ inverter, minimum
+XMSTARTN STARTB START VSS VSS sg13_lv_nmos w=0.36u l=0.13u    $ inverter, minimum
+XMSTART IREF STARTB VDD VDD sg13_lv_pmos w=2u l=0.5u          $ about 100 uA, a stronger kick overshoots at ss_cold and ff_cold
 
 * wire loads
 XCVBP VBP VSS cparasitic c=10f

@@ -72,8 +72,10 @@ XMSINKR GATE FBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=3        $ 6 uA, three quar
 XMSINKT FOLLOW FBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=3      $ matches the other sink
 XCFOLLOW FOLLOW VSS cap_cmim w=3u l=3u                        $ about 15 fF, holds the follower under the replica drain's pole at ff
 
-* wire loads
+* wire and well loads
 XCWREPLICA REPLICA VSS cparasitic c=10f
+XCWELLREPLICA REPLICA VSS cparasitic c=20f                    $ n-wells of XMCAS and XMFOLLOWR, upper end of 10 to 20 fF
+XCWSENSE SENSE VSS cparasitic c=5f                            $ mirror wiring to the XMUP gates
 XCWIBIAS IBIAS VSS cparasitic c=5f
 XCWVCAS VCAS VSS cparasitic c=5f
 .ends static_dac_servo

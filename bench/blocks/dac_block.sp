@@ -88,6 +88,17 @@ Xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 ibias vbn vcn reference_mirror
 Xdac vdd 0 vbn vcn code0 code1 code2 code3 code4 code5 out dynamic_dac
 Xmux vdd 0 test_en out top test test_mux
 
+* Reference start-up from its dead state: a second mirror with IREF and the start-up node
+* discharged as the starting guess. Its supply and reference stay at zero through the
+* transient, and are raised only for that operating point.
+Vdd_dead vdd_dead 0 0
+Iref_dead 0 iref_dead dc 20u pwl(0 0 1u 0)
+Rref_dead iref_dead 0 1meg
+Rtrim4_dead vdd_dead trim4_dead 1k
+Ribias_dead vdd_dead ibias_dead 2k
+Xref_dead vdd_dead 0 iref_dead trim0 trim1 trim2 trim3 trim4_dead ibias_dead vbn_dead vcn_dead reference_mirror
+.nodeset v(iref_dead)=0 v(xref_dead.start)=0 v(xref_dead.startb)={vdd}
+
 .control
 set num_threads=1
 save v(vdd) v(xref.vbp) v(vbn) v(vcn) v(out) v(test) i(vmeter) i(vtop_meter) i(vdd)
@@ -165,5 +176,34 @@ let leak_pct_code7 = abs(leak) / $code7_ua * 1e8
 echo "high_ratio_pct = $&high_ratio_pct"
 echo "mux_drop_mv = $&mux_drop_mv"
 echo "leak_pct_code7 = $&leak_pct_code7"
+
+* IREF start-up kick: its leakage in steady state, and its threshold as the input current it
+* holds with the reference source open, against the steady input current
+op
+let input_ua = (20u - v(iref) / 1meg) * 1e6
+let start_leak_na = abs(@n.xref.xmstart.nsg13_lv_pmos[ids]) * 1e9
+alter iref dc = 0
+op
+let start_threshold_ua = (@n.xref.xmstart.nsg13_lv_pmos[ids] - v(iref) / 1meg) * 1e6
+let start_threshold_pct = start_threshold_ua / input_ua * 100
+alter iref dc = 20u
+echo "start_leak_na = $&start_leak_na"
+echo "start_input_ua = $&input_ua"
+echo "start_threshold_ua = $&start_threshold_ua"
+echo "start_threshold_pct = $&start_threshold_pct"
+
+* the dead-state mirror must land on the working one, kick off
+alter vdd_dead dc = $vdd_final
+op
+let dead_error_mv = abs(v(iref_dead) - v(iref)) * 1000
+let dead_leak_na = abs(@n.xref_dead.xmstart.nsg13_lv_pmos[ids]) * 1e9
+let start_dead_ok = 0
+if dead_error_mv < 1
+  if dead_leak_na < 20
+    let start_dead_ok = 1
+  end
+end
+echo "start_dead_error_mv = $&dead_error_mv"
+echo "start_dead_ok = $&start_dead_ok"
 .endc
 .end

@@ -86,12 +86,12 @@ set num_threads=1
 op
 let supply = v(vdd)
 let top_start = supply - 0.60
-let top_stop = supply - 0.049
+let top_stop = supply - 0.0399
 set top_start = "$&top_start"
 set top_stop = "$&top_stop"
 set supply = "$&supply"
 set spread_worst = 0
-set margin_worst = 180
+set main_worst = 180
 set follower_worst = 180
 set tau_worst = 0
 set startup_top = 10
@@ -107,22 +107,22 @@ foreach code 0 32 63
     let bit = bit + 1
   end
 
-  * headroom 0.60 V down to 0.05 V in 50 mV steps, point k at 600 - 50 k mV. The budget
-  * holds from 0.10 to 0.40 V, and the wider points serve the crossed-corner estimates.
-  dc vtop $top_start $top_stop 0.05
+  * headroom 0.60 V down to 0.04 V in 10 mV steps, point k at 600 - 10 k mV. The budget
+  * holds from 0.08 to 0.50 V, and the wider points serve the crossed-corner estimates.
+  dc vtop $top_start $top_stop 0.01
   let current_ua = i(vtop_meter) * 1e6
-  foreach point 0 2 4 6 8 9 10 11
+  foreach point 0 10 20 30 40 45 50 52 55
     let value = current_ua[$point]
-    let mv = 600 - 50 * $point
+    let mv = 600 - 10 * $point
     echo "i_static_ua_c{$code}_h$&mv = $&value"
   end
-  let window = current_ua[4,10]
+  let window = current_ua[10,52]
   let spread = (vecmax(window) - vecmin(window)) / vecmin(window) * 100
   echo "spread_pct_c$code = $&spread"
   if spread > $spread_worst
     set spread_worst = "$&spread"
   end
-  let saturated = current_ua[4]
+  let saturated = current_ua[20]
   set saturated = "$&saturated"
 
   * start-up from the dead state, and the servo's own supply current at 0.20 V of headroom
@@ -149,7 +149,7 @@ foreach code 0 32 63
   echo "servo_power_uw_c$code = $&servo_uw"
   alter vdd4 dc = 0
 
-  foreach mv 100 400
+  foreach mv 80 400 500
     * stand-in source for TOP at VDD less the headroom, two passes
     let target = $supply - $mv / 1000
     set target = "$&target"
@@ -209,8 +209,8 @@ foreach code 0 32 63
       echo "{$name}_margin_deg_c{$code}_h$mv = $&margin"
       echo "{$name}_crossover_mhz_c{$code}_h$mv = $&crossover"
       if $which = 1
-        if margin < $margin_worst
-          set margin_worst = "$&margin"
+        if margin < $main_worst
+          set main_worst = "$&margin"
         end
       else
         if margin < $follower_worst
@@ -242,8 +242,14 @@ end
 echo "current_spread_pct = $spread_worst"
 echo "startup_top_v = $startup_top"
 echo "startup_ok = $startup_ok"
-echo "phase_margin_deg = $margin_worst"
+* the row takes the worse of the two amplifiers
+set margin_worst = $main_worst
+if $follower_worst < $main_worst
+  set margin_worst = $follower_worst
+end
+echo "main_margin_deg = $main_worst"
 echo "follower_margin_deg = $follower_worst"
+echo "phase_margin_deg = $margin_worst"
 echo "loop_time_constant_ns = $tau_worst"
 .endc
 .end
