@@ -179,23 +179,27 @@ echo "leak_pct_code7 = $&leak_pct_code7"
 
 * IREF start-up kick: its leakage in steady state, and its threshold as the input current it
 * holds with the reference source open, against the steady input current
+save all
 op
-let input_ua = (20u - v(iref) / 1meg) * 1e6
+let input_ua = (20e-6 - v(iref) / 1e6) * 1e6
 let start_leak_na = abs(@n.xref.xmstart.nsg13_lv_pmos[ids]) * 1e9
+let iref_v = v(iref)
+set iref_v = "$&iref_v"
+set input_ua = "$&input_ua"
+echo "start_leak_na = $&start_leak_na"
+echo "start_input_ua = $input_ua"
 alter iref dc = 0
 op
-let start_threshold_ua = (@n.xref.xmstart.nsg13_lv_pmos[ids] - v(iref) / 1meg) * 1e6
-let start_threshold_pct = start_threshold_ua / input_ua * 100
-alter iref dc = 20u
-echo "start_leak_na = $&start_leak_na"
-echo "start_input_ua = $&input_ua"
+let start_threshold_ua = (@n.xref.xmstart.nsg13_lv_pmos[ids] - v(iref) / 1e6) * 1e6
+let start_threshold_pct = start_threshold_ua / $input_ua * 100
 echo "start_threshold_ua = $&start_threshold_ua"
 echo "start_threshold_pct = $&start_threshold_pct"
+alter iref dc = 20e-6
 
-* the dead-state mirror must land on the working one, kick off
+* the dead-state mirror must land where the working one is, with its kick off
 alter vdd_dead dc = $vdd_final
 op
-let dead_error_mv = abs(v(iref_dead) - v(iref)) * 1000
+let dead_error_mv = abs(v(iref_dead) - $iref_v) * 1000
 let dead_leak_na = abs(@n.xref_dead.xmstart.nsg13_lv_pmos[ids]) * 1e9
 let start_dead_ok = 0
 if dead_error_mv < 1
