@@ -9,8 +9,8 @@ Rtrim2 0 trim2 1k
 Rtrim3 0 trim3 1k
 
 * Supply ramp and TOP steps with the real ring at static code 0: VDD and the reference
-* current from zero in 10 ns, at 44 ns a 60 uA sink on TOP (the dynamic DAC's full scale, about 15% of the current),
-* at 64 ns static code 0 to 63.
+* current from zero in 10 ns, at 44 ns a 60 uA sink on TOP (the dynamic DAC's full scale,
+* about 15% of the current), at 64 ns static code 0 to 63.
 Vdd3 vdd3 0 pwl(0 0 10n {vdd})
 Iref3 vdd3 iref3 pwl(0 0 10n 20u)
 Rref3 iref3 0 1meg

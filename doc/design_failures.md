@@ -68,6 +68,78 @@ depends on it.
 **Mux drop of 48 mV.** The PMOS of each transmission gate was widened from 8u to 16u, and the
 drop at full scale is now 25 mV.
 
+**The reference flowed before the supply.** The sweep bench and static_step ramped VDD from
+zero in 10 ns, but IREF came from a DC source, so the operating point at t = 0 already had
+20 uA in the input diode and the pin charged to about 0.5 V. No reference on the same rail
+can do that. IREF and the test-pin source now rise with VDD over the same 10 ns in every
+ramped bench (circuit::sources with its ramp, static_step, and dac_block, whose held TOP and
+test nodes ramp as well). Then 20 uA must first charge the pin's 1 pF and about 0.2 pF of mirror
+gates to 0.5 V, and the input diode settles with a time constant of about 7 ns (9 ns at
+ss_hot) after that, so start-up missed its 50 ns row. The start-up below is from `signoff sim
+signoff/odisweep.toml sweep --corner CORNER` on the schematic.
+
+| Sweep bench | tt | ss_cold |
+|---|---|---|
+| IREF on before VDD (README, commit aa5ca9e) | 20.7 ns | 30.0 ns |
+| IREF rising with VDD, no kick (commit e13a7eb) | 50.7 ns | 53.6 ns |
+| IREF rising with VDD, kick on IREF | 18.0 ns | 29.2 ns |
+
+We fixed the mirror and not the stimulus. A second kick charges IREF: a copy of the input
+unit (2u/1u) pulls against rppd (0.5u/95u, about 48 kohm) from VDD, and while the copy is
+the weaker, an inverter turns on a 2u/0.5u PMOS from VDD into IREF. The kick stops once the
+input carries about half to two thirds of its final current and is off in steady state.
+`signoff sim signoff/odisweep.toml dac_block --corner CORNER` prints its threshold as the
+input current that the kick holds with the reference source open, its leakage with the
+reference on, and an operating point of a second mirror whose IREF and detector start at
+0 V. That mirror lands within 1 mV of the working one with its kick off at every corner, and
+the kick leaks far less than 0.1% of 20 uA (20 nA).
+
+| Corner | Threshold | Of the steady input current | Kick leakage | Start from the dead state |
+|---|---|---|---|---|
+| tt | 11.70 uA | 60.0% | 0.007 nA | lands, kick off |
+| ss_cold | 10.31 uA | 53.0% | under 0.001 nA | lands, kick off |
+| ss_hot | 10.09 uA | 51.9% | 0.038 nA | lands, kick off |
+| ff_cold | 13.60 uA | 69.6% | 0.003 nA | lands, kick off |
+| ff_hot | 13.54 uA | 69.3% | 0.77 nA | lands, kick off |
+
+The threshold follows the resistor and VDD - V_M of the inverter, so it is highest at ff and
+still 30% under the steady current there. A threshold much nearer 20 uA would shorten the
+tail, but with this spread it would risk a kick that never turns off. The width of the kick
+is a trade. Scratch runs of the sweep deck with the codes held at 0 (trap at 3 ps, the
+frequency of the last 10 ns of a 100 ns run as the target, not kept) read the start-up below.
+A weak kick leaves ss_hot on the input's own slow tail from half its current. A strong one
+brings IBIAS while the servo's main stage is still pulling VBPS down from VDD (60 uA into
+about 3 pF), and the DCO overshoots f_H by up to 6% at ss_cold before it settles. We took
+2 um, whose slowest corner is the fastest of the three, and the sweep bench agrees with its
+scratch figures at tt and ss_cold.
+
+| Kick | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1u/0.5u | 25.1 ns | 20.3 ns | 38.6 ns | | |
+| 1.5u/0.5u | 12.4 ns | 26.0 ns | 32.3 ns | 17.3 ns | |
+| 2u/0.5u | 17.8 ns | 29.2 ns | 22.6 ns | 20.5 ns | 14.5 ns |
+
+Bias settling follows. The table gives the time from VDD at 90% to within 1% of the final
+value, in ns, for VBPS from static_step and for VBP, VBN and VCN from dac_block, first at
+commit e13a7eb (reference rising with VDD, no kick) and then with the kick. The 35 ns budget
+at ss_cold and ff_hot holds again. VBN at ss_hot takes 48.2 ns, which no row sees, because the
+dynamic DAC is off until the first code step at 100 ns.
+
+| Corner | VBPS | VBP | VBN | VCN |
+|---|---|---|---|---|
+| tt | 29.1, now 12.0 | 36.3, now 6.5 | 62.6, now 16.0 | 49.4, now 23.0 |
+| ss_cold | 30.4, now 18.9 | 37.3, now 8.2 | 50.4, now 19.5 | 49.2, now 25.1 |
+| ss_hot | 30.8, now 16.2 | 43.5, now 12.7 | 82.4, now 48.2 | 58.7, now 32.1 |
+| ff_cold | 26.6, now 8.5 | 30.6, now 3.1 | 43.8, now 33.7 | 42.3, now 16.7 |
+| ff_hot | 27.5, now 7.6 | 35.3, now 4.3 | 77.4, now 13.7 | 53.6, now 22.0 |
+
+The sweep now releases the DDS reset at 62.5 ns, mid-period and 24.3 ns after the slowest
+measured start-up (ss_cold, 29.2 ns from 9 ns), where it was 37.5 ns. The triangle and the
+run move 25 ns later. The detector draws 20 uA from VDD, which shows in the sweep's power at
+tt (1.9986 mW against 1.9764 mW without the kick) and in dac_block's reference power (269.5
+against 247.4 uW at tt). The other sweep figures moved by 0.1 MHz at most (f_top 4.2459 and
+4.2569 GHz, f_bottom 3.7473 and 3.7576 GHz at tt and ss_cold).
+
 ## Logic and benches
 
 **Timestep too small with d_cosim.** The DDS deck stopped at times where a source corner met a
@@ -290,48 +362,88 @@ and VCASN took about 8 ns to recover, which left a tail in the static current af
 disturbance and held the start-up at ss_hot to 25 ns. VCASN now comes from about 20 kohm into
 three fingers, and the IBIAS cascode is 16u/0.5u so that the copy still sees about 0.3 V.
 
+**The servo's nodes had no wire or well estimate.** SENSE carried no wiring, and the n-wells
+of XMCAS and XMFOLLOWR, which sit on REPLICA, were missing. SENSE now has 5 fF and REPLICA
+20 fF more (the upper end of our 10 to 20 fF estimate for the two wells). At the same point
+(code 0, 0.40 V) the main stage's margin at ss_cold fell from 49.9 to 45.2 degrees, and at tt
+from 54.6 to 51.3 degrees.
+
 The servoed DAC gives the figures below, all from `signoff sim signoff/odisweep.toml
 static_bias --corner CORNER` on the schematic (bench/blocks/static_bias.sp and the blocks as
-committed with this note). The static current is in uA with TOP held by the bench. The
-replica's 44 units carry IBIAS plus about 26 uA of servo current, so a unit carries 3.8 uA
-(ss_cold) to 4.3 uA (ff) along with the corner's IBIAS.
+committed with this note). The static current is in uA with TOP held by the bench, from a DC
+sweep in 10 mV steps. The spread is (largest - smallest) / smallest from 0.08 to 0.50 V of
+headroom, against the 3% budget. The replica's 44 units carry IBIAS plus about 26 uA of servo
+current, so a unit carries 3.8 uA (ss_cold) to 4.3 uA (ff) along with the corner's IBIAS.
 
-| Corner | Code | 0.40 V | 0.30 V | 0.20 V | 0.15 V | 0.10 V | 0.05 V | Spread |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 367.2 | 367.5 | 367.7 | 367.6 | 365.6 | 340.8 | 0.57% |
-| tt | 32 | 500.0 | 500.5 | 501.1 | 501.1 | 498.7 | 466.5 | 0.48% |
-| tt | 63 | 628.6 | 629.4 | 630.2 | 630.4 | 627.6 | 588.3 | 0.44% |
-| ss_cold | 0 | 340.8 | 340.6 | 341.0 | 341.4 | 342.3 | 333.8 | 0.56% |
-| ss_cold | 32 | 463.6 | 463.6 | 464.4 | 465.1 | 466.6 | 456.3 | 0.72% |
-| ss_cold | 63 | 582.6 | 582.8 | 584.0 | 584.9 | 587.0 | 575.0 | 0.80% |
-| ss_hot | 0 | 352.2 | 352.2 | 352.5 | 352.6 | 351.1 | 325.4 | 0.40% |
-| ss_hot | 32 | 479.2 | 479.5 | 480.1 | 480.4 | 478.8 | 445.6 | 0.32% |
-| ss_hot | 63 | 602.3 | 602.8 | 603.7 | 604.2 | 602.5 | 562.0 | 0.30% |
-| ff_cold | 0 | 386.2 | 386.5 | 386.7 | 386.6 | 384.5 | 360.1 | 0.57% |
-| ff_cold | 32 | 526.0 | 526.6 | 527.2 | 527.1 | 524.7 | 493.0 | 0.48% |
-| ff_cold | 63 | 661.5 | 662.4 | 663.2 | 663.3 | 660.4 | 621.8 | 0.44% |
-| ff_hot | 0 | 385.3 | 385.5 | 385.4 | 384.4 | 378.5 | 339.1 | 1.85% |
-| ff_hot | 32 | 524.8 | 525.2 | 525.3 | 524.1 | 516.5 | 464.8 | 1.71% |
-| ff_hot | 63 | 660.0 | 660.7 | 660.9 | 659.5 | 650.3 | 586.5 | 1.63% |
+| Corner | Code | 0.50 V | 0.40 V | 0.30 V | 0.20 V | 0.15 V | 0.10 V | 0.08 V | 0.05 V | Spread |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 367.1 | 367.2 | 367.5 | 367.7 | 367.6 | 365.6 | 361.9 | 340.8 | 1.60% |
+| tt | 32 | 499.6 | 500.0 | 500.5 | 501.1 | 501.1 | 498.7 | 494.0 | 466.5 | 1.44% |
+| tt | 63 | 627.9 | 628.6 | 629.4 | 630.2 | 630.4 | 627.6 | 622.0 | 588.3 | 1.36% |
+| ss_cold | 0 | 345.6 | 340.8 | 340.6 | 341.0 | 341.4 | 342.3 | 342.4 | 333.8 | 1.51% |
+| ss_cold | 32 | 469.2 | 463.6 | 463.6 | 464.4 | 465.1 | 466.6 | 467.0 | 456.3 | 1.29% |
+| ss_cold | 63 | 589.0 | 582.6 | 582.8 | 584.0 | 584.9 | 587.0 | 587.7 | 575.0 | 1.16% |
+| ss_hot | 0 | 354.6 | 352.2 | 352.2 | 352.5 | 352.6 | 351.1 | 347.7 | 325.4 | 1.98% |
+| ss_hot | 32 | 481.9 | 479.2 | 479.5 | 480.1 | 480.4 | 478.8 | 474.5 | 445.6 | 1.56% |
+| ss_hot | 63 | 605.2 | 602.4 | 602.8 | 603.7 | 604.2 | 602.5 | 597.3 | 562.0 | 1.32% |
+| ff_cold | 0 | 385.9 | 386.2 | 386.5 | 386.7 | 386.6 | 384.5 | 380.8 | 360.1 | 1.56% |
+| ff_cold | 32 | 525.4 | 526.0 | 526.6 | 527.2 | 527.1 | 524.7 | 519.9 | 493.0 | 1.41% |
+| ff_cold | 63 | 660.5 | 661.5 | 662.4 | 663.2 | 663.3 | 660.4 | 654.7 | 621.8 | 1.33% |
+| ff_hot | 0 | 385.1 | 385.3 | 385.5 | 385.4 | 384.4 | 378.5 | 371.0 | 339.1 | 3.90% |
+| ff_hot | 32 | 524.3 | 524.8 | 525.3 | 525.3 | 524.1 | 516.6 | 506.8 | 464.8 | 3.67% |
+| ff_hot | 63 | 659.3 | 660.0 | 660.7 | 660.9 | 659.5 | 650.3 | 638.3 | 586.6 | 3.54% |
 
-The loop figures take the worst of codes 0, 32 and 63 at 0.10 and 0.40 V of headroom with a
-ring stand-in (500 ohm to a bench source, the ring's cap_cmim and 70 fF). The time constant is
-that of the static current after a 2% step of IBIAS. The TOP errors are from the real ring
-after a supply ramp, 5 ns after a 60 uA sink step at code 0 and after a static step from code
-0 to 63, against the value 18 ns after each step. The servo supply is everything the static
-DAC draws that does not reach TOP, the replica's IBIAS included, at code 0 and 0.20 V.
+The loop figures take the worst of codes 0, 32 and 63 at 0.08, 0.40 and 0.50 V of headroom
+with a ring stand-in (500 ohm to a bench source, the ring's cap_cmim and 70 fF). Each
+amplifier gets its own Middlebrook injection with both loops closed, the main stage at DRIVE
+to VBPS and the follower at FOLLOW to VCAS, and bias_stability reads the worse of the two. A
+loop with no crossover reads -180 degrees. The time constant is that of the static current
+after a 2% step of IBIAS. The start-up column and the servo supply come from the same bench.
+VBPS settling and the TOP errors come from `signoff sim signoff/odisweep.toml static_step
+--corner CORNER` (real ring, supply and reference ramped together), 5 ns after a 60 uA sink
+step at code 0 and after a static step from code 0 to 63, against the value 18 ns after each
+step. The servo supply is everything the static DAC draws that does not reach TOP, the
+replica's IBIAS included, at code 0 and 0.20 V.
 
-| Corner | Phase margin | Follower margin | Time constant | Start-up | VBPS settled | TOP, sink step | TOP, static step | Servo supply |
-|---|---|---|---|---|---|---|---|---|
-| tt | 54.6 deg (c0, 0.40 V) | 66.3 deg | 3.03 ns (c63, 0.10 V) | ok | 11.7 ns | 0.085% | 1.70% | 368 uW |
-| ss_cold | 49.9 deg (c0, 0.40 V) | 67.9 deg | 4.70 ns (c63, 0.10 V) | ok | 18.7 ns | 0.112% | 10.16% | 302 uW |
-| ss_hot | 53.8 deg (c0, 0.40 V) | 72.1 deg | 4.20 ns (c63, 0.10 V) | ok | 16.5 ns | 0.212% | 8.89% | 314 uW |
-| ff_cold | 57.3 deg (c0, 0.40 V) | 62.5 deg | 2.24 ns (c63, 0.10 V) | ok | 7.8 ns | 0.022% | 0.89% | 437 uW |
-| ff_hot | 58.7 deg (c0, 0.40 V) | 62.6 deg | 2.60 ns (c63, 0.10 V) | ok | 6.8 ns | 0.069% | 0.03% | 436 uW |
+| Corner | Main stage | Follower | bias_stability | Time constant | Start-up | VBPS settled | TOP, sink step | TOP, static step | Servo supply |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 50.0 deg (c0, 0.50 V) | 63.5 deg (c0, 0.40 V) | 50.0 deg | 3.74 ns (c63, 0.08 V) | ok | 12.0 ns | 0.073% | 1.99% | 368 uW |
+| ss_cold | 45.2 deg (c0, 0.40 V) | -180 deg (every code, 0.50 V) | -180 deg | 5.45 ns (c63, 0.08 V) | ok | 18.9 ns | 0.112% | 9.66% | 302 uW |
+| ss_hot | 50.0 deg (c0, 0.40 V) | -180 deg (every code, 0.50 V) | -180 deg | 4.66 ns (c63, 0.08 V) | ok | 16.2 ns | 0.088% | 8.87% | 314 uW |
+| ff_cold | 53.5 deg (c0, 0.50 V) | 59.8 deg (c0, 0.40 V) | 53.5 deg | 2.93 ns (c63, 0.08 V) | ok | 8.5 ns | 0.030% | 1.21% | 437 uW |
+| ff_hot | 55.5 deg (c0, 0.50 V) | 59.9 deg (c0, 0.40 V) | 55.5 deg | 3.08 ns (c63, 0.08 V) | ok | 7.6 ns | 0.050% | 0.23% | 436 uW |
 
-The main loop's crossover runs from 66 MHz (ss_hot, code 63, 0.10 V) to 280 MHz (ss_cold, code
-0, 0.40 V). The start-up operating points land at TOP = 0.57 to 0.63 V at code 0 with the
-static current within 5% of the table's.
+The main loop's crossover runs from 48 MHz (ss_hot, code 63, 0.08 V) to 276 MHz (ss_cold, code
+63, 0.40 V), and the follower's from 97 MHz (ss_hot, 0.08 V) to 267 MHz (ff_cold, 0.40 V).
+The start-up operating points land at TOP = 0.56 to 0.63 V at code 0 with the static current
+within 5% of the table's. bias_stability therefore misses at ss_cold and ss_hot (next entry),
+and the spread misses its budget at ff_hot (the entry after it).
+
+**The follower runs out of range above about 0.44 V of headroom at ss.** At 0.50 V of
+headroom on the 1.14 V supply TOP sits at 0.64 V. The follower needs TOP at one PMOS VSG
+(about 0.58 V at 6 uA) plus its sink's saturation voltage for its common-gate pair, and
+XMCAS needs about 0.67 V of VSG at 186 uA at ss_cold, so VCAS would have to go below VSS.
+VCAS sits at 27 mV and GATE at 0.12 V, which pushes both sinks out of saturation, and the
+replica drain stays 58 mV above TOP. The follower's loop gain at 1 kHz falls through 0 dB at about 0.437 V
+(ss_cold) and 0.463 V (ss_hot), from scratch AC runs of the bench's loop at code 0 (10 mV
+steps, not kept). The loop has no crossover there, so the bench reads -180 degrees and the
+row misses at both ss corners. It is not an oscillation, and the current stays within 1.5%
+(ss_cold) and 2.0% (ss_hot) because the array is deep in saturation at that headroom. A
+PMOS cascode twice as wide (48u) moves VCAS up by only 19 to 44 mV and still leaves the
+follower at -5.4 dB at 0.50 V at ss_cold, because its own input pair runs out too. In the circuit,
+code 0 reaches about 0.22 V of headroom at ss (0.26 V with the dynamic DAC at full scale, an
+estimate from the ring table in doc/ring_corners.md), so 0.50 V is a point ss never reaches.
+The fix is a follower whose input and output reach TOP = 0.64 V at ss, for example a
+complementary cascode with an NMOS half driven from a second output of the follower. That is
+a new servo, and it is open. The main stage's 45.2 degrees at ss_cold (code 0, 0.40 V) also
+leaves no room for it.
+
+**The static current droops at 0.08 V of headroom at ff_hot.** From 0.50 to 0.08 V the spread
+is 3.90% (code 0), 3.67% (code 32) and 3.54% (code 63) against the 3% budget, nearly all of it below
+0.15 V, where the unit sources enter triode and the current at 0.08 V is 3.7% under its value
+at 0.20 V. Every other corner stays under 2%. At ff_hot the ring runs near f_H with about
+0.44 V of headroom (V_TOP = 0.823 V at static 12 in the trim table of the README), so 0.08 V
+is a point ff never reaches. The budget is open there.
 
 With the servo the static search reaches f_H at ss. `signoff sim signoff/odisweep.toml trim
 --corner CORNER` on the schematic, with its gear at 4 ps, found the codes below. At ff_hot the
@@ -351,16 +463,16 @@ against at least 4.32 GHz, and f(static 0) = 3.685 GHz at ff_cold and 3.886 GHz 
 against at most 4.18 GHz.
 
 **Closed-loop time constant and TOP settling are open.** The budget asks for at most 1.5 ns
-and TOP within 0.1% 5 ns after a full-scale step. The time constant is 2.2 to 4.7 ns, worst at
-code 63 and 0.10 V of headroom, where the positive path is strongest. With the dummy gates a
+and TOP within 0.1% 5 ns after a full-scale step. The time constant is 2.9 to 5.5 ns, worst at
+code 63 and 0.08 V of headroom, where the positive path is strongest. With the dummy gates a
 mirror gain of 3 already brought ss_cold to 46 degrees before the follower was slowed, so the
-margin at the fast points (cold, 0.40 V) sets the speed at the slow ones (hot, 0.10 V). After
-the sink step TOP is within 0.1% at tt and ff, and 0.11% (ss_cold) and 0.21% (ss_hot) off at ss. After a full-scale static
-step the unit gates that switch from VDD to VBPS kick VBPS up by about 55 mV (tt) and TOP is
-1.7 to 10% off at 5 ns at tt and ss. Calibration runs start from the operating point at
-their own code, so no calibration depends on a static step, but the budget is not met. A
-ring that is faster at a given V_TOP would give the DAC more headroom at ss, which weakens
-the positive path, and would help both.
+margin at the fast points (cold, 0.40 V) sets the speed at the slow ones (hot, 0.08 V). After
+the sink step TOP is within 0.1% at tt, ss_hot and ff, and 0.112% off at ss_cold. After a
+full-scale static step the unit gates that switch from VDD to VBPS kick VBPS up by about 55 mV
+(tt) and TOP is 2.0 to 9.7% off at 5 ns at tt and ss. Calibration runs start from the
+operating point at their own code, so no calibration depends on a static step, but the budget
+is not met. A ring that is faster at a given V_TOP would give the DAC more headroom at ss,
+which weakens the positive path, and would help both.
 
 **Dynamic DAC compliance cannot reach 0.35 V by VCN alone.** dac_block reads out_low_v =
 0.288 V (ss_cold), 0.307 V (ff_cold), 0.339 V (tt), 0.394 V (ss_hot) and 0.407 V (ff_hot). A scratch sweep of
