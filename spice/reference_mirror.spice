@@ -53,10 +53,10 @@ XMKICK VBN KICKB VDD VDD sg13_lv_pmos w=2u l=0.5u             $ a few hundred uA
 * and the mirror gates. A PMOS charges IREF until a copy of the input current outpulls
 * the resistor, about 60% of 20 uA at tt, and stays off in steady state.
 XMSTARTC START IREF VSS VSS sg13_lv_nmos w=2u l=1u            $ one input unit, 20 uA in steady state
-XRSTART VDD START VSS rppd w=0.5u l=95u                       $ about 48 kohm, threshold near 12 uA, rppd for its small spread
+XRSTART VDD START VSS rppd w=0.5u l=95u                       $ about 46 kohm, threshold near 12 uA, rppd for its small spread
 XMSTARTP STARTB START VDD VDD sg13_lv_pmos w=0.5u l=0.13u     $ inverter, minimum
 XMSTARTN STARTB START VSS VSS sg13_lv_nmos w=0.36u l=0.13u    $ inverter, minimum
-XMSTART IREF STARTB VDD VDD sg13_lv_pmos w=2u l=0.5u          $ about 100 uA, a stronger kick overshoots at ss_cold and ff_cold
+XMSTART IREF STARTB VDD VDD sg13_lv_pmos w=2u l=0.5u          $ narrower leaves a slow tail at ss_hot, wider overshoots at ss_cold
 
 * wire loads
 XCVBP VBP VSS cparasitic c=10f

@@ -85,7 +85,7 @@ signoff/odisweep.toml sweep --corner CORNER` on the schematic.
 | IREF rising with VDD, kick on IREF | 18.0 ns | 29.2 ns |
 
 We fixed the mirror and not the stimulus. A second kick charges IREF: a copy of the input
-unit (2u/1u) pulls against rppd (0.5u/95u, about 48 kohm) from VDD, and while the copy is
+unit (2u/1u) pulls against rppd (0.5u/95u, about 46 kohm) from VDD, and while the copy is
 the weaker, an inverter turns on a 2u/0.5u PMOS from VDD into IREF. The kick stops once the
 input carries about half to two thirds of its final current and is off in steady state.
 `signoff sim signoff/odisweep.toml dac_block --corner CORNER` prints its threshold as the
