@@ -246,4 +246,24 @@ test rerun-1.4 {another error is not run again} -body {
 rename circuit::Ring_run {}
 rename circuit::Ring_run_real circuit::Ring_run
 
+# Source lines of a bench, by name
+proc source_line {text name} {
+    foreach line [split $text \n] {
+        if {[string match "$name *" $line]} {
+            return $line
+        }
+    }
+    error "no $name"
+}
+
+test sources-1.1 {a ramped run brings the reference and the test pin up with the supply} -body {
+    set text [circuit::sources 30 16 {0 0 0} 0.6 1]
+    lmap name {Vdd Iref Vtest} {source_line $text $name}
+} -result {{Vdd vdd 0 PWL(0 0 10n {vdd})} {Iref vdd iref PWL(0 0 10n 20u)} {Vtest test_drive 0 PWL(0 0 10n 0.6)}}
+
+test sources-1.2 {a run on a steady supply keeps steady sources} -body {
+    set text [circuit::sources 30 16 {0 0 0} 0.75]
+    lmap name {Vdd Iref Vtest} {source_line $text $name}
+} -result {{Vdd vdd 0 {vdd}} {Iref vdd iref 20u} {Vtest test_drive 0 0.75}}
+
 cleanupTests

@@ -4,10 +4,11 @@
 
 .option method=gear reltol=1e-4
 
-* supply ramped from zero in 10 ns, reference current already on
-* The dc values set up the code 63 compliance sweep after the transient.
+* Supply, reference current and the bench's held nodes ramped from zero in 10 ns, so that
+* nothing flows before the rail. The dc values set up the code 63 compliance sweep after
+* the transient.
 Vdd vdd 0 dc {vdd} pwl(0 0 10n {vdd})
-Iref 0 iref 20u
+Iref 0 iref dc 20u pwl(0 0 10n 20u)
 Rref iref 0 1meg
 Cref iref 0 1p
 
@@ -63,19 +64,19 @@ Vtest_en test_en_src 0 dc {vdd} pwl(0 0 10n {vdd})
 Rtest_en test_en_src test_en 1k
 
 * test pin at 0.9 V
-Vtest test_src 0 0.9
+Vtest test_src 0 dc 0.9 pwl(0 0 10n 0.9)
 Rtest test_src test_meter 50
 Vmeter test_meter test 0
 
 * ring top node stand-in at 0.9 V
-Vtop top_src 0 0.9
+Vtop top_src 0 dc 0.9 pwl(0 0 10n 0.9)
 Rtop top_src top_meter 50
 Vtop_meter top_meter top 0
 
 * IBIAS sunk from the static DAC's servo, code 32, its top node at 0.9 V through 50 ohm, on
 * its own supply so that the servo stays out of the power figure
 Vdd_static vdd_static 0 dc {vdd} pwl(0 0 10n {vdd})
-Vstatic_top static_top_src 0 0.9
+Vstatic_top static_top_src 0 dc 0.9 pwl(0 0 10n 0.9)
 Rstatic_top static_top_src static_top 50
 Rstatic_low 0 static_low 1k
 Rstatic_high vdd_static static_high 1k
@@ -86,6 +87,17 @@ XCWIBIAS ibias 0 cparasitic c=20f
 Xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 ibias vbn vcn reference_mirror
 Xdac vdd 0 vbn vcn code0 code1 code2 code3 code4 code5 out dynamic_dac
 Xmux vdd 0 test_en out top test test_mux
+
+* Reference start-up from its dead state: a second mirror with IREF and the start-up node
+* discharged as the starting guess. Its supply and reference stay at zero through the
+* transient, and are raised only for that operating point.
+Vdd_dead vdd_dead 0 0
+Iref_dead 0 iref_dead dc 20u pwl(0 0 1u 0)
+Rref_dead iref_dead 0 1meg
+Rtrim4_dead vdd_dead trim4_dead 1k
+Ribias_dead vdd_dead ibias_dead 2k
+Xref_dead vdd_dead 0 iref_dead trim0 trim1 trim2 trim3 trim4_dead ibias_dead vbn_dead vcn_dead reference_mirror
+.nodeset v(iref_dead)=0 v(xref_dead.start)=0 v(xref_dead.startb)={vdd}
 
 .control
 set num_threads=1
@@ -164,5 +176,38 @@ let leak_pct_code7 = abs(leak) / $code7_ua * 1e8
 echo "high_ratio_pct = $&high_ratio_pct"
 echo "mux_drop_mv = $&mux_drop_mv"
 echo "leak_pct_code7 = $&leak_pct_code7"
+
+* IREF start-up kick: its leakage in steady state, and its threshold as the input current it
+* holds with the reference source open, against the steady input current
+save all
+op
+let input_ua = (20e-6 - v(iref) / 1e6) * 1e6
+let start_leak_na = abs(@n.xref.xmstart.nsg13_lv_pmos[ids]) * 1e9
+let iref_v = v(iref)
+set iref_v = "$&iref_v"
+set input_ua = "$&input_ua"
+echo "start_leak_na = $&start_leak_na"
+echo "start_input_ua = $input_ua"
+alter iref dc = 0
+op
+let start_threshold_ua = (@n.xref.xmstart.nsg13_lv_pmos[ids] - v(iref) / 1e6) * 1e6
+let start_threshold_pct = start_threshold_ua / $input_ua * 100
+echo "start_threshold_ua = $&start_threshold_ua"
+echo "start_threshold_pct = $&start_threshold_pct"
+alter iref dc = 20e-6
+
+* the dead-state mirror must land where the working one is, with its kick off
+alter vdd_dead dc = $vdd_final
+op
+let dead_error_mv = abs(v(iref_dead) - $iref_v) * 1000
+let dead_leak_na = abs(@n.xref_dead.xmstart.nsg13_lv_pmos[ids]) * 1e9
+let start_dead_ok = 0
+if dead_error_mv < 1
+  if dead_leak_na < 20
+    let start_dead_ok = 1
+  end
+end
+echo "start_dead_error_mv = $&dead_error_mv"
+echo "start_dead_ok = $&start_dead_ok"
 .endc
 .end
