@@ -208,11 +208,12 @@ proc circuit::sources {static trim schedule {testVolts 0.6} {ramp 0}} {
     }
     append text "Riref iref 0 1meg\nCiref iref 0 1p\n"
 
-    append text "\n* static and trim codes through 1 kohm\n"
+    append text "\n* static and trim codes through 1 kohm, a high bit rising with the supply\n"
+    set high [expr {$ramp ? "PWL(0 0 10n {vdd})" : "{vdd}"}]
     foreach {prefix value count} [list static $static 6 trim $trim 5] {
         set index 0
         foreach bit [bits $value $count] {
-            append text "V${prefix}$index ${prefix}${index}_drive 0 [expr {$bit ? "{vdd}" : 0}]\n"
+            append text "V${prefix}$index ${prefix}${index}_drive 0 [expr {$bit ? $high : 0}]\n"
             append text "R${prefix}$index ${prefix}${index}_drive ${prefix}$index 1k\n"
             incr index
         }

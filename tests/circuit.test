@@ -261,6 +261,11 @@ test sources-1.1 {a ramped run brings the reference and the test pin up with the
     lmap name {Vdd Iref Vtest} {source_line $text $name}
 } -result {{Vdd vdd 0 PWL(0 0 10n {vdd})} {Iref vdd iref PWL(0 0 10n 20u)} {Vtest test_drive 0 PWL(0 0 10n 0.6)}}
 
+test sources-1.3 {a ramped run raises a high code bit with the supply and keeps a low one at zero} -body {
+    set text [circuit::sources 1 2 {0 0 0} 0.6 1]
+    lmap name {Vstatic0 Vstatic1 Vtrim0 Vtrim1} {source_line $text $name}
+} -result {{Vstatic0 static0_drive 0 PWL(0 0 10n {vdd})} {Vstatic1 static1_drive 0 0} {Vtrim0 trim0_drive 0 0} {Vtrim1 trim1_drive 0 PWL(0 0 10n {vdd})}}
+
 test sources-1.2 {a run on a steady supply keeps steady sources} -body {
     set text [circuit::sources 30 16 {0 0 0} 0.75]
     lmap name {Vdd Iref Vtest} {source_line $text $name}
