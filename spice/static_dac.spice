@@ -48,17 +48,17 @@ XMDOFF DUMMY ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u           $ parks the dummy
 
 * replica and its cascode
 XMREP REPLICA VBPS VDD VDD sg13_lv_pmos w=176u l=0.5u ng=44   $ 44 array units as fingers, shared drains keep the node light
-XMCAS IBIAS VCAS REPLICA REPLICA sg13_lv_pmos w=24u l=0.13u ng=4  $ own well, VSG low enough for the follower's sink at 0.40 V headroom
+XMCAS IBIAS VCAS REPLICA REPLICA sg13_lv_pmos w=96u l=0.13u ng=16 $ own well, wide for a VSG that lets the replica drain reach 0.64 V (ss, 0.50 V headroom)
 
 * reference current
 XRREF VDD REF VSS rppd w=0.5u l=180u                          $ about 95 kohm, 8 uA at tt, rppd for its small spread
 XMREFN REF REF VSS VSS sg13_lv_nmos w=2u l=1u ng=2            $ reference diode, two 1u fingers
 
 * main stage, replica current above IBIAS raises VBPS
-XMSENSE IBIAS IBIAS VSS VSS sg13_lv_nmos w=1.5u l=0.3u        $ 20 uA, above the IBIAS sink's compliance, light for a fast node
-XMSENSEM SENSE IBIAS VSS VSS sg13_lv_nmos w=1.5u l=0.3u       $ turns the sense current up
+XMSENSE IBIAS IBIAS VSS VSS sg13_lv_nmos w=3u l=0.3u ng=2     $ 20 uA, holds IBIAS near 0.5 V (ss_cold), above the IBIAS sink's compliance and under the cascode
+XMSENSEM SENSE IBIAS VSS VSS sg13_lv_nmos w=3u l=0.3u ng=2    $ turns the sense current up
 XMSENSEP SENSE SENSE VDD VDD sg13_lv_pmos w=2u l=0.15u ng=2   $ mirror input, short for a fast mirror
-XMUP DRIVE SENSE VDD VDD sg13_lv_pmos w=6u l=0.15u ng=6       $ three times the sense current, loop gain against margin at ss_cold
+XMUP DRIVE SENSE VDD VDD sg13_lv_pmos w=5.5u l=0.15u ng=5     $ 2.75 times the sense current, loop gain against margin at ss_cold
 XMDOWN DRIVE REF VSS VSS sg13_lv_nmos w=15u l=1u ng=15        $ 7.5 reference diodes, 60 uA, sets the sense current
 
 * follower bias from two array units, so its speed follows the servoed unit current
@@ -66,15 +66,15 @@ XMFBIASP FBIAS VBPS VDD VDD sg13_lv_pmos w=4u l=0.5u m=2       $ two array units
 XMFBIASN FBIAS FBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=4       $ follower bias diode
 
 * follower, a common-gate pair that raises VCAS while TOP is above the replica drain
-XMFOLLOWR GATE GATE REPLICA REPLICA sg13_lv_pmos w=2u l=0.5u  $ diode on the replica drain, own well, 1 um2 for offset
-XMFOLLOWT FOLLOW GATE TOP TOP sg13_lv_pmos w=2u l=0.5u        $ common gate on TOP, own well, takes 6 uA from TOP
+XMFOLLOWR GATE GATE REPLICA REPLICA sg13_lv_pmos w=8u l=0.5u ng=2 $ diode on the replica drain, own well, wide so its sink keeps 0.15 V at 0.64 V
+XMFOLLOWT FOLLOW GATE TOP TOP sg13_lv_pmos w=8u l=0.5u ng=2   $ common gate on TOP, own well, takes 6 uA from TOP
 XMSINKR GATE FBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=3        $ 6 uA, three quarters of the bias diode
 XMSINKT FOLLOW FBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=3      $ matches the other sink
-XCFOLLOW FOLLOW VSS cap_cmim w=3u l=3u                        $ about 15 fF, holds the follower under the replica drain's pole at ff
+XCFOLLOW FOLLOW VSS cap_cmim w=6u l=6u                        $ about 55 fF, holds the follower well under the main loop's crossover
 
 * wire and well loads
 XCWREPLICA REPLICA VSS cparasitic c=10f
-XCWELLREPLICA REPLICA VSS cparasitic c=20f                    $ n-wells of XMCAS and XMFOLLOWR, upper end of 10 to 20 fF
+XCWELLREPLICA REPLICA VSS cparasitic c=40f                    $ n-wells of XMCAS (about 30 fF) and XMFOLLOWR (about 8 fF)
 XCWSENSE SENSE VSS cparasitic c=5f                            $ mirror wiring to the XMUP gates
 XCWIBIAS IBIAS VSS cparasitic c=5f
 XCWVCAS VCAS VSS cparasitic c=5f
