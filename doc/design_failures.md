@@ -390,9 +390,47 @@ three fingers, and the IBIAS cascode is 16u/0.5u so that the copy still sees abo
 
 **The servo's nodes had no wire or well estimate.** SENSE carried no wiring, and the n-wells
 of XMCAS and XMFOLLOWR, which sit on REPLICA, were missing. SENSE now has 5 fF and REPLICA
-20 fF more (the upper end of our 10 to 20 fF estimate for the two wells). At the same point
+20 fF more (the upper end of our 10 to 20 fF estimate for the two wells, 40 fF once both
+devices were made wider, below). At the same point
 (code 0, 0.40 V) the main stage's margin at ss_cold fell from 49.9 to 45.2 degrees, and at tt
 from 54.6 to 51.3 degrees.
+
+**The follower ran out of range at 0.50 V of headroom at ss.** Once the loop was judged at
+0.08, 0.40 and 0.50 V of headroom, the follower had no crossover at 0.50 V at ss_cold and
+ss_hot, so bias_stability read -180 degrees there (commit 204b2b8, `signoff sim
+signoff/odisweep.toml static_bias --corner CORNER`, schematic). At 0.50 V on the 1.14 V supply
+TOP sits at 0.64 V. XMCAS (24u/0.13u) needed about 0.64 V of VSG at 180 uA at ss_cold and the
+sense diode held IBIAS at 0.557 V, so VCAS would have had to go below VSS. It sat at 27 mV, the
+follower's diode node at 0.12 V, both sinks left saturation, and the replica drain stayed
+58 mV above TOP. The follower's loop gain at 1 kHz fell to -9.3 dB. The loop was stable, but a
+loop with no gain has no margin to judge, so the bench scores it as a miss. In the circuit
+code 0 reaches only about 0.22 V of headroom at ss, but the loop must hold wherever TOP can
+sit, start-up included.
+
+We gave the follower and the cascode their range back without a new topology. XMCAS is four
+times wider (96u/0.13u in 16 fingers), which takes about 70 mV off its VSG. The sense diode
+and its mirror are twice as wide, which moves IBIAS down to about 0.50 V at ss_cold and still
+leaves the IBIAS sink's cascode its own range. The follower pair is four times wider
+(8u/0.5u), so its diode node stays near 0.16 V at TOP = 0.64 V. At ss_cold and 0.50 V the
+replica drain now sits 8.6 mV above TOP, with VCAS at 76 mV, and the follower keeps 9 dB of loop
+gain. The faster follower then cost the main stage about 6 degrees at ss_cold, so its output
+capacitor went from about 15 to about 55 fF (6u by 6u) and the mirror gain from 3 to 2.75.
+The wider devices put more well on REPLICA, so its well estimate went from 20 to 40 fF. We
+picked these sizes from scratch AC runs of the bench's loop (the same injections and ring
+stand-in at codes 0 and 63, not kept):
+
+| Step | Worst main stage | Worst follower | Follower gain at ss_cold, 0.50 V |
+|---|---|---|---|
+| commit 204b2b8 | 45.2 deg (ss_cold) | no crossover (ss_cold, ss_hot) | -9.3 dB |
+| cascode 96u, sense diodes 3u | 50.1 deg (ss_cold) | 70.9 deg (ff_hot) | 0.5 dB |
+| and follower pair 8u | 43.9 deg (ss_cold) | 61.4 deg (ss_hot) | 10.4 dB |
+| and follower capacitor 6u by 6u | 49.2 deg (ss_cold) | 71.6 deg (ff_hot) | 10.4 dB |
+| and mirror gain 2.75, wells 40 fF | 52.6 deg (ss_cold) | 70.1 deg (ff_hot) | 8.9 dB |
+
+The wider follower pair also cut its offset at ff_hot, where the replica drain sat 6.5 mV
+under TOP at 0.08 V of headroom and the units in triode there carried 3.7% less than at
+0.20 V. The spread at ff_hot from 0.08 to 0.50 V fell from 3.90% to 1.56%, inside the 3%
+budget at every corner now.
 
 The servoed DAC gives the figures below, all from `signoff sim signoff/odisweep.toml
 static_bias --corner CORNER` on the schematic (bench/blocks/static_bias.sp and the blocks as
@@ -403,21 +441,21 @@ current, so a unit carries 3.8 uA (ss_cold) to 4.3 uA (ff) along with the corner
 
 | Corner | Code | 0.50 V | 0.40 V | 0.30 V | 0.20 V | 0.15 V | 0.10 V | 0.08 V | 0.05 V | Spread |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 367.1 | 367.2 | 367.5 | 367.7 | 367.6 | 365.6 | 361.9 | 340.8 | 1.60% |
-| tt | 32 | 499.6 | 500.0 | 500.5 | 501.1 | 501.1 | 498.7 | 494.0 | 466.5 | 1.44% |
-| tt | 63 | 627.9 | 628.6 | 629.4 | 630.2 | 630.4 | 627.6 | 622.0 | 588.3 | 1.36% |
-| ss_cold | 0 | 345.6 | 340.8 | 340.6 | 341.0 | 341.4 | 342.3 | 342.4 | 333.8 | 1.51% |
-| ss_cold | 32 | 469.2 | 463.6 | 463.6 | 464.4 | 465.1 | 466.6 | 467.0 | 456.3 | 1.29% |
-| ss_cold | 63 | 589.0 | 582.6 | 582.8 | 584.0 | 584.9 | 587.0 | 587.7 | 575.0 | 1.16% |
-| ss_hot | 0 | 354.6 | 352.2 | 352.2 | 352.5 | 352.6 | 351.1 | 347.7 | 325.4 | 1.98% |
-| ss_hot | 32 | 481.9 | 479.2 | 479.5 | 480.1 | 480.4 | 478.8 | 474.5 | 445.6 | 1.56% |
-| ss_hot | 63 | 605.2 | 602.4 | 602.8 | 603.7 | 604.2 | 602.5 | 597.3 | 562.0 | 1.32% |
-| ff_cold | 0 | 385.9 | 386.2 | 386.5 | 386.7 | 386.6 | 384.5 | 380.8 | 360.1 | 1.56% |
-| ff_cold | 32 | 525.4 | 526.0 | 526.6 | 527.2 | 527.1 | 524.7 | 519.9 | 493.0 | 1.41% |
-| ff_cold | 63 | 660.5 | 661.5 | 662.4 | 663.2 | 663.3 | 660.4 | 654.7 | 621.8 | 1.33% |
-| ff_hot | 0 | 385.1 | 385.3 | 385.5 | 385.4 | 384.4 | 378.5 | 371.0 | 339.1 | 3.90% |
-| ff_hot | 32 | 524.3 | 524.8 | 525.3 | 525.3 | 524.1 | 516.6 | 506.8 | 464.8 | 3.67% |
-| ff_hot | 63 | 659.3 | 660.0 | 660.7 | 660.9 | 659.5 | 650.3 | 638.3 | 586.6 | 3.54% |
+| tt | 0 | 367.3 | 367.6 | 368.0 | 368.3 | 368.5 | 368.3 | 367.4 | 360.5 | 0.34% |
+| tt | 32 | 500.0 | 500.6 | 501.3 | 502.0 | 502.4 | 502.4 | 501.6 | 493.7 | 0.51% |
+| tt | 63 | 628.6 | 629.5 | 630.5 | 631.5 | 632.1 | 632.4 | 631.6 | 622.8 | 0.62% |
+| ss_cold | 0 | 343.4 | 343.1 | 343.5 | 344.0 | 344.4 | 345.6 | 346.7 | 347.3 | 1.09% |
+| ss_cold | 32 | 467.0 | 466.9 | 467.6 | 468.5 | 469.3 | 471.2 | 472.9 | 474.9 | 1.35% |
+| ss_cold | 63 | 586.8 | 586.8 | 587.9 | 589.2 | 590.2 | 592.8 | 595.2 | 598.6 | 1.50% |
+| ss_hot | 0 | 352.3 | 352.5 | 352.8 | 353.2 | 353.6 | 354.1 | 353.7 | 347.5 | 0.50% |
+| ss_hot | 32 | 479.5 | 479.9 | 480.5 | 481.2 | 481.9 | 482.9 | 482.8 | 476.0 | 0.74% |
+| ss_hot | 63 | 602.6 | 603.3 | 604.2 | 605.2 | 606.1 | 607.7 | 607.9 | 600.6 | 0.89% |
+| ff_cold | 0 | 385.4 | 385.8 | 386.2 | 386.5 | 386.7 | 386.2 | 385.1 | 377.6 | 0.42% |
+| ff_cold | 32 | 524.9 | 525.6 | 526.3 | 527.0 | 527.4 | 527.1 | 525.9 | 517.2 | 0.49% |
+| ff_cold | 63 | 660.0 | 661.0 | 662.1 | 663.2 | 663.7 | 663.6 | 662.3 | 652.4 | 0.58% |
+| ff_hot | 0 | 381.7 | 382.0 | 382.2 | 382.4 | 382.0 | 379.6 | 376.5 | 361.8 | 1.56% |
+| ff_hot | 32 | 519.9 | 520.4 | 520.9 | 521.3 | 521.0 | 518.2 | 514.4 | 496.2 | 1.35% |
+| ff_hot | 63 | 653.8 | 654.6 | 655.3 | 655.9 | 655.7 | 652.4 | 647.9 | 626.4 | 1.24% |
 
 The loop figures take the worst of codes 0, 32 and 63 at 0.08, 0.40 and 0.50 V of headroom
 with a ring stand-in (500 ohm to a bench source, the ring's cap_cmim and 70 fF). Each
@@ -433,43 +471,16 @@ replica's IBIAS included, at code 0 and 0.20 V.
 
 | Corner | Main stage | Follower | bias_stability | Time constant | Start-up | VBPS settled | TOP, sink step | TOP, static step | Servo supply |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 50.0 deg (c0, 0.50 V) | 63.5 deg (c0, 0.40 V) | 50.0 deg | 3.74 ns (c63, 0.08 V) | ok | 12.0 ns | 0.073% | 1.99% | 368 uW |
-| ss_cold | 45.2 deg (c0, 0.40 V) | -180 deg (every code, 0.50 V) | -180 deg | 5.45 ns (c63, 0.08 V) | ok | 18.9 ns | 0.112% | 9.66% | 302 uW |
-| ss_hot | 50.0 deg (c0, 0.40 V) | -180 deg (every code, 0.50 V) | -180 deg | 4.66 ns (c63, 0.08 V) | ok | 16.2 ns | 0.088% | 8.87% | 314 uW |
-| ff_cold | 53.5 deg (c0, 0.50 V) | 59.8 deg (c0, 0.40 V) | 53.5 deg | 2.93 ns (c63, 0.08 V) | ok | 8.5 ns | 0.030% | 1.21% | 437 uW |
-| ff_hot | 55.5 deg (c0, 0.50 V) | 59.9 deg (c0, 0.40 V) | 55.5 deg | 3.08 ns (c63, 0.08 V) | ok | 7.6 ns | 0.050% | 0.23% | 436 uW |
+| tt | 53.9 deg (c0, 0.50 V) | 72.9 deg (c0, 0.40 V) | 53.9 deg | 5.17 ns (c63, 0.08 V) | ok | 12.0 ns | 0.070% | 2.41% | 371 uW |
+| ss_cold | 52.6 deg (c0, 0.40 V) | 76.0 deg (c0, 0.40 V) | 52.6 deg | 5.53 ns (c63, 0.08 V) | ok | 19.6 ns | 0.141% | 10.07% | 307 uW |
+| ss_hot | 53.8 deg (c0, 0.50 V) | 75.2 deg (c0, 0.40 V) | 53.8 deg | 5.24 ns (c63, 0.08 V) | ok | 16.0 ns | 0.139% | 9.45% | 317 uW |
+| ff_cold | 55.5 deg (c0, 0.50 V) | 70.7 deg (c0, 0.40 V) | 55.5 deg | 4.50 ns (c63, 0.08 V) | ok | 8.6 ns | 0.036% | 1.41% | 441 uW |
+| ff_hot | 56.1 deg (c0, 0.50 V) | 70.1 deg (c0, 0.40 V) | 56.1 deg | 4.89 ns (c63, 0.08 V) | ok | 5.6 ns | 0.040% | 0.05% | 439 uW |
 
-The main loop's crossover runs from 48 MHz (ss_hot, code 63, 0.08 V) to 276 MHz (ss_cold, code
-63, 0.40 V), and the follower's from 97 MHz (ss_hot, 0.08 V) to 267 MHz (ff_cold, 0.40 V).
-The start-up operating points land at TOP = 0.56 to 0.63 V at code 0 with the static current
-within 5% of the table's. bias_stability therefore misses at ss_cold and ss_hot (next entry),
-and the spread misses its budget at ff_hot (the entry after it).
-
-**The follower runs out of range above about 0.44 V of headroom at ss.** At 0.50 V of
-headroom on the 1.14 V supply TOP sits at 0.64 V. The follower needs TOP at one PMOS VSG
-(about 0.58 V at 6 uA) plus its sink's saturation voltage for its common-gate pair, and
-XMCAS needs about 0.67 V of VSG at 186 uA at ss_cold, so VCAS would have to go below VSS.
-VCAS sits at 27 mV and GATE at 0.12 V, which pushes both sinks out of saturation, and the
-replica drain stays 58 mV above TOP. The follower's loop gain at 1 kHz falls through 0 dB at about 0.437 V
-(ss_cold) and 0.463 V (ss_hot), from scratch AC runs of the bench's loop at code 0 (10 mV
-steps, not kept). The loop has no crossover there, so the bench reads -180 degrees and the
-row misses at both ss corners. It is not an oscillation, and the current stays within 1.5%
-(ss_cold) and 2.0% (ss_hot) because the array is deep in saturation at that headroom. A
-PMOS cascode twice as wide (48u) moves VCAS up by only 19 to 44 mV and still leaves the
-follower at -5.4 dB at 0.50 V at ss_cold, because its own input pair runs out too. In the circuit,
-code 0 reaches about 0.22 V of headroom at ss (0.26 V with the dynamic DAC at full scale, an
-estimate from the ring table in doc/ring_corners.md), so 0.50 V is a point ss never reaches.
-The fix is a follower whose input and output reach TOP = 0.64 V at ss, for example a
-complementary cascode with an NMOS half driven from a second output of the follower. That is
-a new servo, and it is open. The main stage's 45.2 degrees at ss_cold (code 0, 0.40 V) also
-leaves no room for it.
-
-**The static current droops at 0.08 V of headroom at ff_hot.** From 0.50 to 0.08 V the spread
-is 3.90% (code 0), 3.67% (code 32) and 3.54% (code 63) against the 3% budget, nearly all of it below
-0.15 V, where the unit sources enter triode and the current at 0.08 V is 3.7% under its value
-at 0.20 V. Every other corner stays under 2%. At ff_hot the ring runs near f_H with about
-0.44 V of headroom (V_TOP = 0.823 V at static 12 in the trim table of the README), so 0.08 V
-is a point ff never reaches. The budget is open there.
+The main loop's crossover runs from 38 MHz (ss_hot, code 63, 0.08 V) to 243 MHz (ss_cold, code
+63, 0.40 V), and the follower's from 62 MHz (ss_hot, code 63, 0.08 V) to 150 MHz (ff_cold,
+code 0, 0.40 V). The start-up operating points land at TOP = 0.56 to 0.63 V at code 0 with the
+static current within 5% of the table's.
 
 With the servo the static search reaches f_H at ss. `signoff sim signoff/odisweep.toml trim
 --corner CORNER` on the schematic, with its gear at 4 ps, found the codes below. At ff_hot the
@@ -489,14 +500,16 @@ against at least 4.32 GHz, and f(static 0) = 3.685 GHz at ff_cold and 3.886 GHz 
 against at most 4.18 GHz.
 
 **Closed-loop time constant and TOP settling are open.** The budget asks for at most 1.5 ns
-and TOP within 0.1% 5 ns after a full-scale step. The time constant is 2.9 to 5.5 ns, worst at
-code 63 and 0.08 V of headroom, where the positive path is strongest. With the dummy gates a
-mirror gain of 3 already brought ss_cold to 46 degrees before the follower was slowed, so the
-margin at the fast points (cold, 0.40 V) sets the speed at the slow ones (hot, 0.08 V). After
-the sink step TOP is within 0.1% at tt, ss_hot and ff, and 0.112% off at ss_cold. After a
-full-scale static step the unit gates that switch from VDD to VBPS kick VBPS up by about 55 mV
-(tt) and TOP is 2.0 to 9.7% off at 5 ns at tt and ss. Calibration runs start from the
-operating point at their own code, so no calibration depends on a static step, but the budget
+and TOP within 0.1% 5 ns after a full-scale step. The time constant is 4.5 to 5.5 ns, worst at
+code 63 and 0.08 V of headroom, where the positive path is strongest (2.9 to 5.5 ns before the
+follower and mirror changes above, which traded speed at tt and ff for margin at ss). With the
+dummy gates a mirror gain of 3 already brought ss_cold to 46 degrees before the follower was
+slowed, so the margin at the fast points (cold, 0.40 V) sets the speed at the slow ones (hot,
+0.08 V). After the sink step TOP is within 0.1% at tt and ff, and 0.141% (ss_cold) and 0.139%
+(ss_hot) off at ss. After a full-scale static step the unit gates that switch from VDD to VBPS
+kick VBPS up by about 55 mV (tt) and TOP is 2.4 to 10.1% off at 5 ns at tt and ss. Calibration
+runs start from the operating point at their own code, so no calibration depends on a static
+step, but the budget
 is not met. A ring that is faster at a given V_TOP would give the DAC more headroom at ss,
 which weakens the positive path, and would help both.
 
