@@ -190,28 +190,41 @@ for every static code with the dynamic DAC off, picks the code nearest f_H, and 
 whose span f(0) - f(63) lies nearest 500 MHz. In the trim bench one whole-circuit run at those
 codes confirms them: code 0 gives f_H and code 63 the span. Where the measured errors, taken
 as offsets on the model, point to other codes, a second run confirms those, and the better of
-the two is kept. The nine-code and sweep benches run at the model's codes without that
-confirmation, because they judge linearity, the test pin, the model and the sweep, and the
-trim rows are judged in the trim bench. The nine-code bench steps codes 7 to 63 in one
-transient and prints the model's frequency at the nine codes against the transistors
-(model_error_mhz). It also times the model against its own staircase (model_speed_ratio).
+the two is kept. The sweep bench runs the same confirmation before its triangle and sweeps at
+the confirmed codes, so its rows judge the trim that the part would be given. The nine-code
+bench runs at the model's codes without it, because linearity, the test pin and the model's
+agreement do not depend on which of two neighbouring trims is kept. It steps codes 7 to 63
+in one transient and prints the model's frequency at the nine codes against the transistors
+(model_error_mhz), and it times the model against its own staircase (model_speed_ratio).
+
+In the same transient the nine codes run again with TEST_EN raised through the top level, a
+second staircase while the ring keeps running on the static current. The test pin is held at
+0.6 V through 50 ohm, and at each code its current is averaged over whole ring periods in two
+1 ns windows that must agree within 0.1% of the in-circuit current. test_error_pct compares
+the later window with the dynamic DAC's in-circuit current of the normal step at the same
+code. A DC deck of the reference, the dynamic DAC and the mux is printed beside it as a
+cross-check (test_error_dc_pct) and judges nothing.
 
 Every deck that holds the ring runs trap with a 3 ps maximum step and reltol 1e-4, within
 2 MHz of a run at a quarter of the step (doc/time_step.md). A counted step waits a settle
 and then counts two 3.8 ns windows of OUT back to back, and it fails when the two differ by
-more than 1 MHz. The settles are 2 ns over the longest measured for the process: 19.25 ns
-after the start and 15.5 ns after a full-scale step at ss, 7.25 and 9.25 ns at tt and ff, and
-11.25 or 6.5 ns after a 7-code staircase step (doc/time_step.md, doc/stair_settle.md).
-Currents that the rows compare (the test pin, the DNL codes) come from DC sweeps, and the
-dnl bench's V_TOP from a ring run at a 10 ps step, because only frequencies need the
-converged step.
+more than 1 MHz. The settles are 2 ns over the longest measured at the corners of the run's
+process (doc/time_step.md, doc/stair_settle.md), and a process measured at none of them takes
+the longest of each. A run whose windows disagree is run once more with every settle doubled
+before the bench fails. Currents that the DNL compares come from DC sweeps, and the dnl
+bench's V_TOP from a ring run at a 10 ps step, because only frequencies need the converged
+step.
 
-The sweep bench ramps VDD from zero in 10 ns with no initial condition, holds the DDS in reset
-until 37.5 ns (mid-period) and runs one 200 ns triangle at M = 8192 with one spare step, and
-stops after the last window. The buffered code bits are written beside OUT, each window runs
-from 10 to 24.8 ns after the measured code change, and the slopes are split at the highest
-measured code. It prints f_top_vs_trim_mhz, its final code-0 step against the model's f_H,
-and the split of the power.
+The sweep bench ramps VDD from zero in 10 ns with no initial condition. The 20 uA reference,
+the test-pin source and the static and trim bits rise with it, because nothing on the same
+rail can drive a current before VDD is up, and the reference mirror has its own start-up
+path for that. The DDS is held in reset until 62.5 ns (mid-period, more than 10 ns after the
+slowest measured start-up), and the bench runs one 200 ns triangle at M = 8192 with one spare
+step and stops after the last window. The buffered code bits are written beside OUT, each
+window runs from 10 to 24.8 ns after the measured code change, and the slopes are split at
+the highest measured code. It prints f_top_vs_trim_mhz, its final code-0 step against the
+confirmed f_H, the split of the power, and the total power with the OpenROAD flow's estimate
+for the DDS (power_with_logic_estimate_mw), which is an estimate and not the power row.
 
 The logic bench builds the model at tt and runs the DDS in Icarus around it. On every clock
 it checks the registered code against the triangle formula and the known sequences at
