@@ -268,10 +268,13 @@ that CI is given, so CI needs a machine with 8 cores.
 - static_dac has a VSS port beyond the plan's port list, because each bit's gate switch is a
   transmission gate with a local inverter.
 - Two budgets of the static bias servo are open, and neither is a row of the specification.
-  Its closed-loop time constant is 2.2 to 4.7 ns against 1.5 ns, and after a full-scale
-  dynamic code step TOP is 0.11% (ss_cold) and 0.21% (ss_hot) off at 5 ns against 0.1%
-  (static_bias and static_step benches, schematic, table in doc/design_failures.md). Every
-  calibration and nine-code step waits for it and proves its settling with two windows.
+  Its closed-loop time constant is 4.5 to 5.5 ns against 1.5 ns, and after a full-scale
+  dynamic code step TOP is 0.141% (ss_cold) and 0.139% (ss_hot) off at 5 ns against 0.1%
+  (`signoff sim signoff/odisweep.toml static_bias` and `static_step` at every corner,
+  schematic, table in doc/design_failures.md). Every calibration and nine-code step waits for
+  it and proves its settling with two windows.
+- IREF must not be left open while VDD is up. The reference mirror's start-up path then holds
+  the input at its threshold, about 10 to 14 uA, instead of letting it fall to zero.
 - The dynamic DAC's compliance is 0.284 V (ss_cold) and 0.335 V (tt), and 0.405 V at ff_hot
   against the 0.35 V budget (bench/blocks/dac_block.sp with the extracted array, table in
   doc/dynamic_dac_array.md). In the circuit its output sits near V_TOP, so no row depends on
