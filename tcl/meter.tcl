@@ -189,14 +189,8 @@ proc meter::frequency {data signal threshold from to {minimumEdges {}}} {
     return [Average [rising $data $signal $threshold] $from $to $minimumEdges]
 }
 
-# Two windows of LENGTH back to back from FROM. A run that is still settling reads
-# different frequencies in them, so a difference over TOLERANCE fails. The figure is the
-# later window's.
-proc meter::settled {data signal threshold from length tolerance {minimumEdges {}}} {
-    variable minimum_edges
-    if {$minimumEdges eq ""} {
-        set minimumEdges $minimum_edges
-    }
+# Middle and end of two windows of LENGTH back to back from FROM, which must lie in the data
+proc meter::Window_pair {data from length} {
     if {$length <= 0} {
         error "meter: window length [Nanoseconds $length] ns is not positive"
     }
@@ -207,6 +201,18 @@ proc meter::settled {data signal threshold from length tolerance {minimumEdges {
         error "meter: windows [Nanoseconds $from] to [Nanoseconds $to] ns lie outside the data,\
                 which run from [Nanoseconds [lindex $times 0]] to [Nanoseconds [lindex $times end]] ns"
     }
+    return [list $middle $to]
+}
+
+# Two windows of LENGTH back to back from FROM. A run that is still settling reads
+# different frequencies in them, so a difference over TOLERANCE fails. The figure is the
+# later window's.
+proc meter::settled {data signal threshold from length tolerance {minimumEdges {}}} {
+    variable minimum_edges
+    if {$minimumEdges eq ""} {
+        set minimumEdges $minimum_edges
+    }
+    lassign [Window_pair $data $from $length] middle to
 
     set edges [rising $data $signal $threshold]
     set first [Average $edges $from $middle $minimumEdges]
@@ -382,19 +388,10 @@ proc meter::cycle_average {data name clock threshold from to} {
 # Cycle averages of a vector in two windows of LENGTH back to back from FROM, which must
 # agree within TOLERANCE, in the vector's unit. The figure is the later window's.
 proc meter::average_settled {data name clock threshold from length tolerance} {
-    if {$length <= 0} {
-        error "meter: window length [Nanoseconds $length] ns is not positive"
-    }
     if {![is_number $tolerance] || $tolerance <= 0} {
         error "meter: tolerance \"$tolerance\" is not a positive number"
     }
-    set middle [expr {$from + $length}]
-    set to [expr {$from + 2 * $length}]
-    set times [Scale $data]
-    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
-        error "meter: windows [Nanoseconds $from] to [Nanoseconds $to] ns lie outside the data,\
-                which run from [Nanoseconds [lindex $times 0]] to [Nanoseconds [lindex $times end]] ns"
-    }
+    lassign [Window_pair $data $from $length] middle to
     set first [cycle_average $data $name $clock $threshold $from $middle]
     set second [cycle_average $data $name $clock $threshold $middle $to]
     set drift [expr {$second - $first}]
