@@ -121,17 +121,18 @@ scratch figures at tt and ss_cold.
 
 Bias settling follows. The table gives the time from VDD at 90% to within 1% of the final
 value, in ns, for VBPS from static_step and for VBP, VBN and VCN from dac_block, first at
-commit e13a7eb (reference rising with VDD, no kick) and then with the kick. The 35 ns budget
+commit e13a7eb (reference rising with VDD, no kick) and then with the kick. The VBPS
+figures after the kick are from the servo as repaired below. The 35 ns budget
 at ss_cold and ff_hot holds again. VBN at ss_hot takes 48.2 ns, which no row sees, because the
 dynamic DAC is off until the first code step at 100 ns.
 
 | Corner | VBPS | VBP | VBN | VCN |
 |---|---|---|---|---|
 | tt | 29.1, now 12.0 | 36.3, now 6.5 | 62.6, now 16.0 | 49.4, now 23.0 |
-| ss_cold | 30.4, now 18.9 | 37.3, now 8.2 | 50.4, now 19.5 | 49.2, now 25.1 |
-| ss_hot | 30.8, now 16.2 | 43.5, now 12.7 | 82.4, now 48.2 | 58.7, now 32.1 |
-| ff_cold | 26.6, now 8.5 | 30.6, now 3.1 | 43.8, now 33.7 | 42.3, now 16.7 |
-| ff_hot | 27.5, now 7.6 | 35.3, now 4.3 | 77.4, now 13.7 | 53.6, now 22.0 |
+| ss_cold | 30.4, now 19.6 | 37.3, now 8.2 | 50.4, now 19.5 | 49.2, now 25.1 |
+| ss_hot | 30.8, now 16.0 | 43.5, now 12.7 | 82.4, now 48.2 | 58.7, now 32.1 |
+| ff_cold | 26.6, now 8.6 | 30.6, now 3.1 | 43.8, now 33.7 | 42.3, now 16.7 |
+| ff_hot | 27.5, now 5.6 | 35.3, now 4.3 | 77.4, now 13.7 | 53.6, now 22.0 |
 
 The sweep now releases the DDS reset at 62.5 ns, mid-period and 24.3 ns after the slowest
 measured start-up (ss_cold, 29.2 ns from 9 ns), where it was 37.5 ns. The triangle and the
