@@ -66,15 +66,15 @@ XMFBIASP FBIAS VBPS VDD VDD sg13_lv_pmos w=4u l=0.5u m=2       $ two array units
 XMFBIASN FBIAS FBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=4       $ follower bias diode
 
 * follower, a common-gate pair that raises VCAS while TOP is above the replica drain
-XMFOLLOWR GATE GATE REPLICA REPLICA sg13_lv_pmos w=8u l=0.5u ng=2 $ diode on the replica drain, own well, wide so its sink keeps 0.15 V at 0.64 V
-XMFOLLOWT FOLLOW GATE TOP TOP sg13_lv_pmos w=8u l=0.5u ng=2   $ common gate on TOP, own well, takes 6 uA from TOP
+XMFOLLOWR GATE GATE REPLICA REPLICA sg13_lv_pmos w=3u l=0.25u ng=2 $ diode on the replica drain, own well, short so its sink keeps 0.12 V at TOP = 0.64 V
+XMFOLLOWT FOLLOW GATE TOP TOP sg13_lv_pmos w=3u l=0.25u ng=2  $ common gate on TOP, own well, takes 6 uA from TOP
 XMSINKR GATE FBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=3        $ 6 uA, three quarters of the bias diode
 XMSINKT FOLLOW FBIAS VSS VSS sg13_lv_nmos w=3u l=1u ng=3      $ matches the other sink
-XCFOLLOW FOLLOW VSS cap_cmim w=6u l=6u                        $ about 55 fF, holds the follower well under the main loop's crossover
+XCFOLLOW FOLLOW VSS cap_cmim w=4.5u l=4.5u                    $ about 30 fF, holds the follower under the main loop's crossover
 
 * wire and well loads
 XCWREPLICA REPLICA VSS cparasitic c=10f
-XCWELLREPLICA REPLICA VSS cparasitic c=40f                    $ n-wells of XMCAS (about 30 fF) and XMFOLLOWR (about 8 fF)
+XCWELLREPLICA REPLICA VSS cparasitic c=40f                    $ n-wells of XMCAS (about 30 fF) and XMFOLLOWR (about 5 fF), rounded up
 XCWSENSE SENSE VSS cparasitic c=5f                            $ mirror wiring to the XMUP gates
 XCWIBIAS IBIAS VSS cparasitic c=5f
 XCWVCAS VCAS VSS cparasitic c=5f
