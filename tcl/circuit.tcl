@@ -29,8 +29,8 @@ namespace eval circuit {
     # the longest of each settle.
     variable settles {
         tt {7.25e-9 9.25e-9 6.5e-9}
-        ss {19.25e-9 15.5e-9 11.25e-9}
-        ff {7.25e-9 9.25e-9 6.5e-9}
+        ss {19.75e-9 16.25e-9 11.25e-9}
+        ff {7.25e-9 9.75e-9 6.5e-9}
     }
     variable length 3.8e-9
     variable tolerance 1e6

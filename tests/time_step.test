@@ -106,8 +106,8 @@ test settles-1.3 {settles within those of tcl/circuit.tcl pass} -body {
 } -result {}
 
 test settles-1.4 {a step settle longer than its process is given fails} -body {
-    time_step::check_settles [time_step::longest_settles [settle_figures {tt 5.0 6.75 ff_cold 4.5 9.5}]]
-} -returnCodes error -result {time_step: the step settle of ff runs is 9.25 ns, ff_cold needs 9.5 ns}
+    time_step::check_settles [time_step::longest_settles [settle_figures {tt 5.0 6.75 ff_cold 4.5 10.0}]]
+} -returnCodes error -result {time_step: the step settle of ff runs is 9.75 ns, ff_cold needs 10.0 ns}
 
 test settles-1.5 {a start settle longer than its process is given fails} -body {
     time_step::check_settles [time_step::longest_settles [settle_figures {tt 7.5 6.75}]]
@@ -119,9 +119,9 @@ test settles-1.6 {the table gives each process its corners and a row for the oth
 } -result {| Process | Measured at | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |
 |---|---|---|---|---|---|
 | tt | tt | 7.25 | 5.00 (tt) | 9.25 | 6.75 (tt) |
-| ss | ss_cold, ss_hot | 19.25 | 17.25 (ss_cold) | 15.50 | 13.50 (ss_cold) |
-| ff | ff_cold, ff_hot | 7.25 | 5.25 (ff_hot) | 9.25 | 7.25 (ff_hot) |
-| any other | none | 19.25 | | 15.50 | |
+| ss | ss_cold, ss_hot | 19.75 | 17.25 (ss_cold) | 16.25 | 13.50 (ss_cold) |
+| ff | ff_cold, ff_hot | 7.25 | 5.25 (ff_hot) | 9.75 | 7.25 (ff_hot) |
+| any other | none | 19.75 | | 16.25 | |
 }
 
 test settles-1.7 {a missing figure fails} -body {
