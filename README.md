@@ -268,8 +268,8 @@ that CI is given, so CI needs a machine with 8 cores.
 - static_dac has a VSS port beyond the plan's port list, because each bit's gate switch is a
   transmission gate with a local inverter.
 - Two budgets of the static bias servo are open, and neither is a row of the specification.
-  Its closed-loop time constant is 4.5 to 5.5 ns against 1.5 ns, and after a full-scale
-  dynamic code step TOP is 0.141% (ss_cold) and 0.139% (ss_hot) off at 5 ns against 0.1%
+  Its closed-loop time constant is 2.9 to 5.4 ns against 1.5 ns, and after a full-scale
+  dynamic code step TOP is 0.134% (ss_cold) and 0.119% (ss_hot) off at 5 ns against 0.1%
   (`signoff sim signoff/odisweep.toml static_bias` and `static_step` at every corner,
   schematic, table in doc/design_failures.md). Every calibration and nine-code step waits for
   it and proves its settling with two windows.

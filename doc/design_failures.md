@@ -410,28 +410,30 @@ sit, start-up included.
 
 We gave the follower and the cascode their range back without a new topology. XMCAS is four
 times wider (96u/0.13u in 16 fingers), which takes about 70 mV off its VSG. The sense diode
-and its mirror are twice as wide, which moves IBIAS down to about 0.50 V at ss_cold and still
-leaves the IBIAS sink's cascode its own range. The follower pair is four times wider
-(8u/0.5u), so its diode node stays near 0.16 V at TOP = 0.64 V. At ss_cold and 0.50 V the
-replica drain now sits 8.6 mV above TOP, with VCAS at 76 mV, and the follower keeps 9 dB of loop
-gain. The faster follower then cost the main stage about 6 degrees at ss_cold, so its output
-capacitor went from about 15 to about 55 fF (6u by 6u) and the mirror gain from 3 to 2.75.
-The wider devices put more well on REPLICA, so its well estimate went from 20 to 40 fF. We
-picked these sizes from scratch AC runs of the bench's loop (the same injections and ring
-stand-in at codes 0 and 63, not kept):
+and its mirror are twice as wide, which moves IBIAS down to about 0.51 V at ss_cold and still
+leaves the IBIAS sink's cascode its own range. The follower pair is a shorter 3u/0.25u pair,
+so its diode node stays near 0.12 V at TOP = 0.64 V. At ss_cold and 0.50 V the replica drain
+now sits 8 mV above TOP, with VCAS at 74 mV, and the follower keeps 7.3 dB of loop gain. The
+mirror gain went from 3 to 2.75 for the main stage's margin, the follower's output capacitor
+from about 15 to about 30 fF (4.5u by 4.5u), and the well estimate on REPLICA from 20 to
+40 fF for the wider cascode. We picked these sizes from scratch AC runs of the bench's loop
+(the same injections and ring stand-in at codes 0 and 63, not kept):
 
-| Step | Worst main stage | Worst follower | Follower gain at ss_cold, 0.50 V |
-|---|---|---|---|
-| commit 204b2b8 | 45.2 deg (ss_cold) | no crossover (ss_cold, ss_hot) | -9.3 dB |
-| cascode 96u, sense diodes 3u | 50.1 deg (ss_cold) | 70.9 deg (ff_hot) | 0.5 dB |
-| and follower pair 8u | 43.9 deg (ss_cold) | 61.4 deg (ss_hot) | 10.4 dB |
-| and follower capacitor 6u by 6u | 49.2 deg (ss_cold) | 71.6 deg (ff_hot) | 10.4 dB |
-| and mirror gain 2.75, wells 40 fF | 52.6 deg (ss_cold) | 70.1 deg (ff_hot) | 8.9 dB |
+| Step | Worst main stage | Worst follower | Follower gain at ss_cold, 0.50 V | Time constant at tt |
+|---|---|---|---|---|
+| commit 204b2b8 | 45.2 deg (ss_cold) | no crossover (ss_cold, ss_hot) | -9.3 dB | 3.74 ns |
+| cascode 96u, sense diodes 3u | 50.1 deg (ss_cold) | 70.9 deg (ff_hot) | 0.5 dB | |
+| and follower pair 8u/0.5u | 43.9 deg (ss_cold) | 61.4 deg (ss_hot) | 10.4 dB | |
+| and follower capacitor 6u by 6u, mirror gain 2.75, wells 40 fF (commit 8db0f1a) | 52.6 deg (ss_cold) | 70.1 deg (ff_hot) | 8.9 dB | 5.17 ns |
+| follower pair 3u/0.25u, capacitor 4.5u by 4.5u | 53.3 deg (ss_cold) | 76.7 deg (ff_hot) | 7.3 dB | 3.78 ns |
 
-The wider follower pair also cut its offset at ff_hot, where the replica drain sat 6.5 mV
-under TOP at 0.08 V of headroom and the units in triode there carried 3.7% less than at
-0.20 V. The spread at ff_hot from 0.08 to 0.50 V fell from 3.90% to 1.56%, inside the 3%
-budget at every corner now.
+The wide 8u/0.5u pair of commit 8db0f1a put its source and well capacitance on REPLICA and
+slowed the loop. Its settle study (`signoff sim bench/time_step.toml settle --corner
+CORNER`) needed 7.75 ns after the start at tt and 20.0 and 15.5 ns at ss_cold, against 5.0,
+17.75 and 14.25 ns for the short pair, and calibration runs would have waited 2 to 3 ns longer
+at every corner. The wide pair had one merit: its smaller offset held the replica drain
+2.8 mV under TOP at ff_hot and 0.08 V of headroom, where the short pair leaves 6.0 mV, so the
+static current there droops more in triode (next entry).
 
 The servoed DAC gives the figures below, all from `signoff sim signoff/odisweep.toml
 static_bias --corner CORNER` on the schematic (bench/blocks/static_bias.sp and the blocks as
@@ -442,21 +444,21 @@ current, so a unit carries 3.8 uA (ss_cold) to 4.3 uA (ff) along with the corner
 
 | Corner | Code | 0.50 V | 0.40 V | 0.30 V | 0.20 V | 0.15 V | 0.10 V | 0.08 V | 0.05 V | Spread |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 367.3 | 367.6 | 368.0 | 368.3 | 368.5 | 368.3 | 367.4 | 360.5 | 0.34% |
-| tt | 32 | 500.0 | 500.6 | 501.3 | 502.0 | 502.4 | 502.4 | 501.6 | 493.7 | 0.51% |
-| tt | 63 | 628.6 | 629.5 | 630.5 | 631.5 | 632.1 | 632.4 | 631.6 | 622.8 | 0.62% |
-| ss_cold | 0 | 343.4 | 343.1 | 343.5 | 344.0 | 344.4 | 345.6 | 346.7 | 347.3 | 1.09% |
-| ss_cold | 32 | 467.0 | 466.9 | 467.6 | 468.5 | 469.3 | 471.2 | 472.9 | 474.9 | 1.35% |
-| ss_cold | 63 | 586.8 | 586.8 | 587.9 | 589.2 | 590.2 | 592.8 | 595.2 | 598.6 | 1.50% |
-| ss_hot | 0 | 352.3 | 352.5 | 352.8 | 353.2 | 353.6 | 354.1 | 353.7 | 347.5 | 0.50% |
-| ss_hot | 32 | 479.5 | 479.9 | 480.5 | 481.2 | 481.9 | 482.9 | 482.8 | 476.0 | 0.74% |
-| ss_hot | 63 | 602.6 | 603.3 | 604.2 | 605.2 | 606.1 | 607.7 | 607.9 | 600.6 | 0.89% |
-| ff_cold | 0 | 385.4 | 385.8 | 386.2 | 386.5 | 386.7 | 386.2 | 385.1 | 377.6 | 0.42% |
-| ff_cold | 32 | 524.9 | 525.6 | 526.3 | 527.0 | 527.4 | 527.1 | 525.9 | 517.2 | 0.49% |
-| ff_cold | 63 | 660.0 | 661.0 | 662.1 | 663.2 | 663.7 | 663.6 | 662.3 | 652.4 | 0.58% |
-| ff_hot | 0 | 381.7 | 382.0 | 382.2 | 382.4 | 382.0 | 379.6 | 376.5 | 361.8 | 1.56% |
-| ff_hot | 32 | 519.9 | 520.4 | 520.9 | 521.3 | 521.0 | 518.2 | 514.4 | 496.2 | 1.35% |
-| ff_hot | 63 | 653.8 | 654.6 | 655.3 | 655.9 | 655.7 | 652.4 | 647.9 | 626.4 | 1.24% |
+| tt | 0 | 366.9 | 367.2 | 367.5 | 367.7 | 367.5 | 365.1 | 361.7 | 345.3 | 1.66% |
+| tt | 32 | 499.4 | 500.1 | 500.6 | 501.1 | 501.0 | 498.1 | 493.8 | 472.8 | 1.50% |
+| tt | 63 | 627.9 | 628.8 | 629.6 | 630.4 | 630.3 | 627.0 | 621.7 | 596.4 | 1.40% |
+| ss_cold | 0 | 343.0 | 342.6 | 343.0 | 343.4 | 343.6 | 343.6 | 342.9 | 335.7 | 0.35% |
+| ss_cold | 32 | 466.4 | 466.3 | 467.0 | 467.8 | 468.2 | 468.4 | 467.7 | 459.1 | 0.53% |
+| ss_cold | 63 | 586.0 | 586.1 | 587.1 | 588.3 | 588.9 | 589.4 | 588.7 | 578.7 | 0.63% |
+| ss_hot | 0 | 351.8 | 352.1 | 352.4 | 352.6 | 352.5 | 350.6 | 347.6 | 332.0 | 1.44% |
+| ss_hot | 32 | 478.8 | 479.3 | 479.9 | 480.4 | 480.3 | 478.1 | 474.5 | 454.8 | 1.25% |
+| ss_hot | 63 | 601.8 | 602.6 | 603.4 | 604.2 | 604.2 | 601.7 | 597.4 | 573.7 | 1.15% |
+| ff_cold | 0 | 384.9 | 385.3 | 385.6 | 385.8 | 385.6 | 383.3 | 379.6 | 362.3 | 1.64% |
+| ff_cold | 32 | 524.3 | 524.9 | 525.6 | 526.0 | 526.0 | 523.1 | 518.3 | 496.2 | 1.49% |
+| ff_cold | 63 | 659.2 | 660.2 | 661.1 | 661.9 | 661.9 | 658.5 | 652.8 | 625.9 | 1.41% |
+| ff_hot | 0 | 381.3 | 381.6 | 381.7 | 381.6 | 380.6 | 375.1 | 368.7 | 343.4 | 3.55% |
+| ff_hot | 32 | 519.4 | 519.9 | 520.3 | 520.3 | 519.1 | 512.0 | 503.7 | 470.8 | 3.32% |
+| ff_hot | 63 | 653.1 | 653.9 | 654.5 | 654.7 | 653.3 | 644.7 | 634.5 | 594.3 | 3.19% |
 
 The loop figures take the worst of codes 0, 32 and 63 at 0.08, 0.40 and 0.50 V of headroom
 with a ring stand-in (500 ohm to a bench source, the ring's cap_cmim and 70 fF). Each
@@ -472,16 +474,24 @@ replica's IBIAS included, at code 0 and 0.20 V.
 
 | Corner | Main stage | Follower | bias_stability | Time constant | Start-up | VBPS settled | TOP, sink step | TOP, static step | Servo supply |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 53.9 deg (c0, 0.50 V) | 72.9 deg (c0, 0.40 V) | 53.9 deg | 5.17 ns (c63, 0.08 V) | ok | 12.0 ns | 0.070% | 2.41% | 371 uW |
-| ss_cold | 52.6 deg (c0, 0.40 V) | 76.0 deg (c0, 0.40 V) | 52.6 deg | 5.53 ns (c63, 0.08 V) | ok | 19.6 ns | 0.141% | 10.07% | 307 uW |
-| ss_hot | 53.8 deg (c0, 0.50 V) | 75.2 deg (c0, 0.40 V) | 53.8 deg | 5.24 ns (c63, 0.08 V) | ok | 16.0 ns | 0.139% | 9.45% | 317 uW |
-| ff_cold | 55.5 deg (c0, 0.50 V) | 70.7 deg (c0, 0.40 V) | 55.5 deg | 4.50 ns (c63, 0.08 V) | ok | 8.6 ns | 0.036% | 1.41% | 441 uW |
-| ff_hot | 56.1 deg (c0, 0.50 V) | 70.1 deg (c0, 0.40 V) | 56.1 deg | 4.89 ns (c63, 0.08 V) | ok | 5.6 ns | 0.040% | 0.05% | 439 uW |
+| tt | 54.7 deg (c0, 0.50 V) | 79.0 deg (c0, 0.40 V) | 54.7 deg | 3.78 ns (c63, 0.08 V) | ok | 12.1 ns | 0.088% | 2.09% | 371 uW |
+| ss_cold | 53.3 deg (c0, 0.50 V) | 82.3 deg (c0, 0.40 V) | 53.3 deg | 5.44 ns (c63, 0.08 V) | ok | 19.7 ns | 0.134% | 9.83% | 306 uW |
+| ss_hot | 54.2 deg (c0, 0.50 V) | 80.2 deg (c0, 0.40 V) | 54.2 deg | 4.70 ns (c63, 0.08 V) | ok | 16.2 ns | 0.119% | 9.08% | 317 uW |
+| ff_cold | 56.6 deg (c0, 0.50 V) | 77.9 deg (c0, 0.40 V) | 56.6 deg | 2.93 ns (c63, 0.08 V) | ok | 8.6 ns | 0.040% | 1.68% | 440 uW |
+| ff_hot | 56.9 deg (c0, 0.50 V) | 76.7 deg (c0, 0.40 V) | 56.9 deg | 3.00 ns (c63, 0.08 V) | ok | 5.6 ns | 0.052% | 0.23% | 439 uW |
 
-The main loop's crossover runs from 38 MHz (ss_hot, code 63, 0.08 V) to 243 MHz (ss_cold, code
-63, 0.40 V), and the follower's from 62 MHz (ss_hot, code 63, 0.08 V) to 150 MHz (ff_cold,
+The main loop's crossover runs from 36 MHz (ss_hot, code 63, 0.08 V) to 238 MHz (ss_cold, code
+63, 0.40 V), and the follower's from 62 MHz (ss_hot, code 63, 0.08 V) to 183 MHz (ff_cold,
 code 0, 0.40 V). The start-up operating points land at TOP = 0.56 to 0.63 V at code 0 with the
 static current within 5% of the table's.
+
+**The static current droops at 0.08 V of headroom at ff_hot.** From 0.50 to 0.08 V the spread
+is 3.55% (code 0), 3.32% (code 32) and 3.19% (code 63) against the 3% budget, nearly all of it
+below 0.15 V, where the unit sources enter triode and the follower's offset (the replica drain
+6.0 mV under TOP) shows as a current error. Every other corner stays under 1.7%. The wide
+follower pair of commit 8db0f1a held the spread to 1.56% and cost the loop its speed (above).
+At ff_hot the ring runs near f_H with about 0.44 V of headroom (V_TOP = 0.824 V at static 13
+in the trim bench), so 0.08 V is a point ff never reaches, and the budget stays open there.
 
 With the servo the static search reaches f_H at ss. `signoff sim signoff/odisweep.toml trim
 --corner CORNER` on the schematic, with its gear at 4 ps, found the codes below. At ff_hot the
@@ -501,17 +511,15 @@ against at least 4.32 GHz, and f(static 0) = 3.685 GHz at ff_cold and 3.886 GHz 
 against at most 4.18 GHz.
 
 **Closed-loop time constant and TOP settling are open.** The budget asks for at most 1.5 ns
-and TOP within 0.1% 5 ns after a full-scale step. The time constant is 4.5 to 5.5 ns, worst at
-code 63 and 0.08 V of headroom, where the positive path is strongest (2.9 to 5.5 ns before the
-follower and mirror changes above, which traded speed at tt and ff for margin at ss). With the
-dummy gates a mirror gain of 3 already brought ss_cold to 46 degrees before the follower was
-slowed, so the margin at the fast points (cold, 0.40 V) sets the speed at the slow ones (hot,
-0.08 V). After the sink step TOP is within 0.1% at tt and ff, and 0.141% (ss_cold) and 0.139%
-(ss_hot) off at ss. After a full-scale static step the unit gates that switch from VDD to VBPS
-kick VBPS up by about 55 mV (tt) and TOP is 2.4 to 10.1% off at 5 ns at tt and ss. Calibration
-runs start from the operating point at their own code, so no calibration depends on a static
-step, but the budget
-is not met. A ring that is faster at a given V_TOP would give the DAC more headroom at ss,
+and TOP within 0.1% 5 ns after a full-scale step. The time constant is 2.9 to 5.4 ns, worst at
+code 63 and 0.08 V of headroom, where the positive path is strongest. With the dummy gates a
+mirror gain of 3 already brought ss_cold to 46 degrees before the follower was slowed, so the
+margin at the fast points (cold, 0.40 V) sets the speed at the slow ones (hot, 0.08 V). After
+the sink step TOP is within 0.1% at tt and ff, and 0.134% (ss_cold) and 0.119% (ss_hot) off at
+ss. After a full-scale static step the unit gates that switch from VDD to VBPS kick VBPS up by
+about 55 mV (tt) and TOP is 2.1 to 9.8% off at 5 ns at tt and ss. Calibration runs start from
+the operating point at their own code, so no calibration depends on a static step, but the
+budget is not met. A ring that is faster at a given V_TOP would give the DAC more headroom at ss,
 which weakens the positive path, and would help both.
 
 **Dynamic DAC compliance cannot reach 0.35 V by VCN alone.** dac_block reads out_low_v =
