@@ -273,6 +273,9 @@ that CI is given, so CI needs a machine with 8 cores.
   (`signoff sim signoff/odisweep.toml static_bias` and `static_step` at every corner,
   schematic, table in doc/design_failures.md). Every calibration and nine-code step waits for
   it and proves its settling with two windows.
+- The static current holds within its 3% budget from 0.08 to 0.50 V of headroom at every
+  corner but ff_hot, where it droops 3.55% at 0.08 V (static_bias, schematic). The ring
+  runs with about 0.44 V of headroom there, so no row reaches that point.
 - IREF must not be left open while VDD is up. The reference mirror's start-up path then holds
   the input at its threshold, about 10 to 14 uA, instead of letting it fall to zero.
 - The dynamic DAC's compliance is 0.284 V (ss_cold) and 0.335 V (tt), and 0.405 V at ff_hot
