@@ -277,7 +277,7 @@ proc time_step::document {folder} {
 
     append out "\n## Logic through d_cosim\n\n"
     append out "bench/blocks/dds_block.sp runs the DDS through d_cosim into the kit buffers at the same\n"
-    append out "method and step, with reset released at 37.5 ns as in the sweep bench. It ran without a\n"
+    append out "method and step, with reset released mid-period at 37.5 ns. It ran without a\n"
     append out "'timestep too small' at every corner and read the codes 0, 16, 32, 48, 63, 47, 31, 15\n"
     append out "and 0 in turn.\n\n"
     append out "| Corner | Clock to bit, rising (ps) | Clock to bit, falling (ps) |\n|---|---|---|\n"

@@ -9,7 +9,7 @@ Vdd vdd 0 pwl(0 0 10n {vdd})
 Vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 Rclk clk_src clk 50
 
-* reset released mid-period, as in the sweep bench
+* reset released mid-period, as the sweep bench releases it
 Vrst rst_src 0 pwl(0 0 37.475n 0 37.525n {vdd})
 Rrst rst_src rst_n 50
 

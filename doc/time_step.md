@@ -10,8 +10,8 @@ Every deck that holds the ring runs trap at a maximum step of 3 ps with reltol
 1e-4: tcl/circuit.tcl for the decks that the command benches write, bench/ring.sp and
 bench/blocks/dds_block.sp. It is the cheapest setting whose ring frequency lies within
 2.0 MHz of a run of the same method at a quarter of the step at tt, ss_cold and ff_hot.
-On the forced ring it takes 1.11 times the CPU time and 1.25 times the Newton iterations
-of gear at 4 ps, and on the whole circuit at tt 1.32 and 1.22 times.
+On the forced ring it takes 1.40 times the CPU time and 1.25 times the Newton iterations
+of gear at 4 ps, and on the whole circuit at tt 1.12 and 1.22 times.
 
 ## Ring against method and step
 
@@ -27,34 +27,34 @@ the whole circuit below.
 
 | Method | Step | Options | Error tt (MHz) | Error ss_cold | Error ff_hot | CPU tt (s/ns) | CPU ss_cold | CPU ff_hot | CPU against gear 4 ps | Iterations against gear 4 ps |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gear | 0.5 ps | reltol 1e-4 | -0.15 | -0.14 | -0.06 | 1.030 | 1.026 | 1.152 | 8.19 | 7.47 |
-| gear | 0.75 ps | reltol 1e-4 |  |  |  | 0.644 | 0.703 | 0.670 | 5.12 | 4.99 |
-| gear | 1 ps | reltol 1e-4 | -0.65 | -0.62 | -0.70 | 0.489 | 0.497 | 0.577 | 4.00 | 3.74 |
-| gear | 1 ps | reltol 1e-3 | -0.59 | -0.24 | -0.77 | 0.532 | 0.535 | 0.469 | 3.87 | 3.62 |
-| gear | 1 ps | reltol 1e-4, KLU | -0.65 | -0.62 | -0.70 | 0.542 | 0.583 | 0.526 | 4.18 | 3.74 |
-| gear | 2 ps | reltol 1e-4 | -2.63 | -2.55 | -2.88 | 0.285 | 0.232 | 0.292 | 2.06 | 1.87 |
-| gear | 2 ps | reltol 1e-3 | -2.63 | -2.55 | -2.88 | 0.203 | 0.273 | 0.282 | 1.95 | 1.87 |
-| gear | 2 ps | reltol 1e-4, KLU | -2.63 | -2.55 | -2.88 | 0.271 | 0.281 | 0.278 | 2.11 | 1.87 |
-| gear | 3 ps | reltol 1e-4 | -5.95 | -5.83 | -6.42 | 0.172 | 0.197 | 0.197 | 1.45 | 1.25 |
-| gear | 3 ps | reltol 1e-3 | -5.95 | -5.83 | -6.42 | 0.150 | 0.199 | 0.193 | 1.39 | 1.25 |
-| gear | 3 ps | reltol 1e-4, KLU | -5.95 | -5.83 | -6.42 | 0.182 | 0.140 | 0.193 | 1.32 | 1.25 |
-| gear | 4 ps | reltol 1e-4 | -10.20 | -10.38 | -10.98 | 0.151 | 0.137 | 0.113 | 1.00 | 1.00 |
-| gear | 4 ps | reltol 1e-3 | -10.60 | -10.36 | -11.34 | 0.127 | 0.136 | 0.127 | 0.99 | 0.94 |
-| gear | 4 ps | reltol 1e-4, KLU | -10.20 | -10.38 | -10.98 | 0.129 | 0.125 | 0.117 | 0.94 | 1.00 |
-| trap | 0.5 ps | reltol 1e-4 | -0.03 | +0.01 | +0.08 | 0.994 | 0.895 | 1.060 | 7.52 | 7.48 |
-| trap | 0.75 ps | reltol 1e-4 |  |  |  | 0.751 | 0.574 | 0.754 | 5.29 | 4.99 |
-| trap | 1 ps | reltol 1e-4 | -0.15 | -0.14 | -0.14 | 0.334 | 0.530 | 0.610 | 3.84 | 3.74 |
-| trap | 1 ps | reltol 1e-3 | -0.09 | +0.21 | -0.29 | 0.540 | 0.446 | 0.548 | 3.90 | 3.63 |
-| trap | 1 ps | reltol 1e-4, KLU | -0.15 | -0.14 | -0.14 | 0.450 | 0.478 | 0.570 | 3.85 | 3.74 |
-| trap | 2 ps | reltol 1e-4 | -0.66 | -0.62 | -0.73 | 0.223 | 0.199 | 0.291 | 1.84 | 1.87 |
-| trap | 2 ps | reltol 1e-3 | -0.66 | -0.62 | -0.73 | 0.214 | 0.245 | 0.242 | 1.79 | 1.87 |
-| trap | 2 ps | reltol 1e-4, KLU | -0.66 | -0.62 | -0.73 | 0.280 | 0.280 | 0.229 | 1.98 | 1.87 |
-| **trap** | **3 ps** | **reltol 1e-4** | **-1.49** | **-1.41** | **-1.65** | **0.125** | **0.115** | **0.188** | **1.11** | **1.25** |
-| trap | 3 ps | reltol 1e-3 | -1.49 | -1.41 | -1.65 | 0.120 | 0.145 | 0.151 | 1.07 | 1.25 |
-| trap | 3 ps | reltol 1e-4, KLU | -1.49 | -1.41 | -1.65 | 0.130 | 0.151 | 0.166 | 1.15 | 1.25 |
-| trap | 4 ps | reltol 1e-4 | -2.66 | -2.54 | -2.94 | 0.147 | 0.140 | 0.142 | 1.09 | 0.95 |
-| trap | 4 ps | reltol 1e-3 | -2.65 | -2.53 | -2.94 | 0.109 | 0.107 | 0.128 | 0.88 | 0.94 |
-| trap | 4 ps | reltol 1e-4, KLU | -2.66 | -2.54 | -2.94 | 0.096 | 0.102 | 0.120 | 0.82 | 0.95 |
+| gear | 0.5 ps | reltol 1e-4 | -0.15 | -0.14 | -0.06 | 0.578 | 0.500 | 0.388 | 8.86 | 7.47 |
+| gear | 0.75 ps | reltol 1e-4 |  |  |  | 0.297 | 0.403 | 0.364 | 6.41 | 4.99 |
+| gear | 1 ps | reltol 1e-4 | -0.65 | -0.62 | -0.70 | 0.276 | 0.243 | 0.253 | 4.63 | 3.74 |
+| gear | 1 ps | reltol 1e-3 | -0.59 | -0.24 | -0.77 | 0.219 | 0.256 | 0.276 | 4.49 | 3.62 |
+| gear | 1 ps | reltol 1e-4, KLU | -0.65 | -0.62 | -0.70 | 0.237 | 0.201 | 0.264 | 4.17 | 3.74 |
+| gear | 2 ps | reltol 1e-4 | -2.63 | -2.55 | -2.88 | 0.122 | 0.119 | 0.100 | 2.06 | 1.87 |
+| gear | 2 ps | reltol 1e-3 | -2.63 | -2.55 | -2.88 | 0.175 | 0.138 | 0.116 | 2.58 | 1.87 |
+| gear | 2 ps | reltol 1e-4, KLU | -2.63 | -2.55 | -2.88 | 0.179 | 0.115 | 0.161 | 2.70 | 1.87 |
+| gear | 3 ps | reltol 1e-4 | -5.95 | -5.83 | -6.42 | 0.130 | 0.101 | 0.116 | 2.07 | 1.25 |
+| gear | 3 ps | reltol 1e-3 | -5.95 | -5.83 | -6.42 | 0.084 | 0.090 | 0.099 | 1.64 | 1.25 |
+| gear | 3 ps | reltol 1e-4, KLU | -5.95 | -5.83 | -6.42 | 0.070 | 0.113 | 0.115 | 1.79 | 1.25 |
+| gear | 4 ps | reltol 1e-4 | -10.20 | -10.38 | -10.98 | 0.056 | 0.050 | 0.062 | 1.00 | 1.00 |
+| gear | 4 ps | reltol 1e-3 | -10.60 | -10.36 | -11.34 | 0.080 | 0.078 | 0.048 | 1.25 | 0.94 |
+| gear | 4 ps | reltol 1e-4, KLU | -10.20 | -10.38 | -10.98 | 0.052 | 0.095 | 0.084 | 1.39 | 1.00 |
+| trap | 0.5 ps | reltol 1e-4 | -0.03 | +0.01 | +0.08 | 0.402 | 0.431 | 0.400 | 7.41 | 7.48 |
+| trap | 0.75 ps | reltol 1e-4 |  |  |  | 0.316 | 0.256 | 0.269 | 5.04 | 4.99 |
+| trap | 1 ps | reltol 1e-4 | -0.15 | -0.14 | -0.14 | 0.290 | 0.243 | 0.204 | 4.44 | 3.74 |
+| trap | 1 ps | reltol 1e-3 | -0.09 | +0.21 | -0.29 | 0.182 | 0.219 | 0.198 | 3.60 | 3.63 |
+| trap | 1 ps | reltol 1e-4, KLU | -0.15 | -0.14 | -0.14 | 0.187 | 0.216 | 0.205 | 3.65 | 3.74 |
+| trap | 2 ps | reltol 1e-4 | -0.66 | -0.62 | -0.73 | 0.152 | 0.098 | 0.092 | 2.05 | 1.87 |
+| trap | 2 ps | reltol 1e-3 | -0.66 | -0.62 | -0.73 | 0.112 | 0.149 | 0.107 | 2.23 | 1.87 |
+| trap | 2 ps | reltol 1e-4, KLU | -0.66 | -0.62 | -0.73 | 0.095 | 0.154 | 0.119 | 2.22 | 1.87 |
+| **trap** | **3 ps** | **reltol 1e-4** | **-1.49** | **-1.41** | **-1.65** | **0.109** | **0.062** | **0.062** | **1.40** | **1.25** |
+| trap | 3 ps | reltol 1e-3 | -1.49 | -1.41 | -1.65 | 0.093 | 0.107 | 0.063 | 1.61 | 1.25 |
+| trap | 3 ps | reltol 1e-4, KLU | -1.49 | -1.41 | -1.65 | 0.073 | 0.116 | 0.084 | 1.66 | 1.25 |
+| trap | 4 ps | reltol 1e-4 | -2.66 | -2.54 | -2.94 | 0.049 | 0.067 | 0.054 | 1.03 | 0.95 |
+| trap | 4 ps | reltol 1e-3 | -2.65 | -2.53 | -2.94 | 0.063 | 0.083 | 0.056 | 1.23 | 0.94 |
+| trap | 4 ps | reltol 1e-4, KLU | -2.66 | -2.54 | -2.94 | 0.060 | 0.084 | 0.052 | 1.19 | 0.95 |
 
 The references, at reltol 1e-4:
 
@@ -71,19 +71,19 @@ operating point, counted from 20 to 30 ns. The error is against trap at 0.75 ps.
 
 | Method | Step | Options | f (MHz) | Error (MHz) | CPU (s/ns) | CPU against gear 4 ps | Iterations against gear 4 ps |
 |---|---|---|---|---|---|---|---|
-| gear | 4 ps | reltol 1e-4 | 4318.16 | -8.19 | 5.25 | 1.00 | 1.00 |
-| gear | 1 ps | reltol 1e-4 | 4325.89 | -0.45 | 22.59 | 4.30 | 3.66 |
-| trap | 4 ps | reltol 1e-4 | 4324.27 | -2.07 | 5.09 | 0.97 | 0.95 |
-| trap | 3 ps | reltol 1e-4 | 4325.22 | -1.13 | 6.92 | 1.32 | 1.22 |
-| trap | 3 ps | reltol 1e-4, KLU | 4325.22 | -1.13 | 5.76 | 1.10 | 1.22 |
-| trap | 3 ps | reltol 1e-3 | 4325.22 | -1.13 | 7.61 | 1.45 | 1.22 |
-| trap | 1 ps | reltol 1e-4 | 4326.29 | -0.06 | 18.00 | 3.43 | 3.66 |
-| trap | 0.75 ps | reltol 1e-4 | 4326.34 | +0.00 | 28.39 | 5.40 | 4.88 |
+| gear | 4 ps | reltol 1e-4 | 4318.83 | -8.20 | 3.11 | 1.00 | 1.00 |
+| gear | 1 ps | reltol 1e-4 | 4326.58 | -0.45 | 9.77 | 3.14 | 3.67 |
+| trap | 4 ps | reltol 1e-4 | 4324.96 | -2.07 | 2.56 | 0.82 | 0.95 |
+| trap | 3 ps | reltol 1e-4 | 4325.90 | -1.13 | 3.49 | 1.12 | 1.22 |
+| trap | 3 ps | reltol 1e-4, KLU | 4325.90 | -1.13 | 3.28 | 1.05 | 1.22 |
+| trap | 3 ps | reltol 1e-3 | 4325.90 | -1.13 | 3.44 | 1.10 | 1.22 |
+| trap | 1 ps | reltol 1e-4 | 4326.97 | -0.06 | 10.22 | 3.28 | 3.67 |
+| trap | 0.75 ps | reltol 1e-4 | 4327.03 | +0.00 | 14.56 | 4.68 | 4.89 |
 
 ## Logic through d_cosim
 
 bench/blocks/dds_block.sp runs the DDS through d_cosim into the kit buffers at the same
-method and step, with reset released at 37.5 ns as in the sweep bench. It ran without a
+method and step, with reset released mid-period at 37.5 ns. It ran without a
 'timestep too small' at every corner and read the codes 0, 16, 32, 48, 63, 47, 31, 15
 and 0 in turn.
 
@@ -100,8 +100,9 @@ and 0 in turn.
 A calibration run starts from the operating point, and its frequency keeps rising for
 many nanoseconds after the ring has started. Each counted step therefore waits for
 the start settle after the start, or the step settle after a full-scale code change, and
-then counts two windows of 3.8 ns back to back, which must agree within 1 MHz or the bench
-fails. The figure is the later window.
+then counts two windows of 3.8 ns back to back, which must agree within 1 MHz. The figure is
+the later window. A run whose windows disagree runs once more with every settle doubled,
+says so in its log, and fails if they disagree again.
 
 The settle below is the earliest start of the window pair after which every pair along
 one long run agrees within 1 MHz, and the error is that later window's against the last
@@ -111,19 +112,23 @@ dynamic code to 63 and holds it for 25 ns (step).
 
 | Corner | Static code | Start settle (ns) | Start error (MHz) | f at 40 ns (GHz) | Step settle (ns) | Step error (MHz) | f at code 63 (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 33 | 5.00 | +0.40 | 4.3252 | 6.75 | +0.07 | 3.8540 |
-| ss_cold | 52 | 17.25 | -0.44 | 4.2814 | 13.50 | +0.21 | 3.8779 |
-| ss_hot | 44 | 14.75 | -0.26 | 4.2728 | 12.25 | +0.16 | 3.8666 |
-| ff_cold | 14 | 4.50 | +0.30 | 4.1181 | 6.00 | +0.10 | 3.5529 |
-| ff_hot | 12 | 5.25 | +0.39 | 4.2559 | 7.25 | +0.24 | 3.6769 |
+| tt | 33 | 5.00 | +0.57 | 4.3259 | 7.00 | +0.01 | 3.8548 |
+| ss_cold | 52 | 17.75 | -0.49 | 4.2955 | 14.25 | +0.20 | 3.8996 |
+| ss_hot | 44 | 15.00 | -0.17 | 4.2694 | 12.75 | +0.14 | 3.8668 |
+| ff_cold | 14 | 4.50 | +0.35 | 4.1114 | 6.25 | +0.08 | 3.5456 |
+| ff_hot | 12 | 5.25 | +0.43 | 4.2268 | 7.75 | +0.23 | 3.6456 |
 
-The settles that tcl/circuit.tcl gives each process, against the longest measured:
+The settles that tcl/circuit.tcl gives each process, against the longest measured at
+its corners:
 
-| Process | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |
-|---|---|---|---|---|
-| ss | 19.25 | 17.25 | 15.50 | 13.50 |
-| tt and ff | 7.25 | 5.25 | 9.25 | 7.25 |
+| Process | Measured at | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |
+|---|---|---|---|---|---|
+| tt | tt | 7.25 | 5.00 (tt) | 9.25 | 7.00 (tt) |
+| ss | ss_cold, ss_hot | 19.75 | 17.75 (ss_cold) | 16.25 | 14.25 (ss_cold) |
+| ff | ff_cold, ff_hot | 7.25 | 5.25 (ff_hot) | 9.75 | 7.75 (ff_hot) |
+| any other | none | 19.75 | | 16.25 | |
 
-The servo is slowest in ss silicon, so ss runs take the longer pair. Both settles follow the
-static DAC's bias and the top node, so they are measured again with `make time-step`
-whenever either changes, and set from this table.
+The servo is slowest in ss silicon, so ss runs take the longer pair. A process measured at
+none of these corners, or a run with no process given, takes the longest of each settle.
+Both settles follow the static DAC's bias and the top node, so they are measured again
+with `make time-step` whenever either changes, and set from this table.
