@@ -22,7 +22,7 @@ namespace eval circuit {
     # Calibration and nine-code steps: settling after the start, after a full-scale code
     # step and after a 7-code staircase step, then two windows back to back that must agree
     # within the tolerance. Each step ends 0.2 ns after its last window, because bit skew can
-    # bring the next change forward. Each settle is 2 ns over the longest measured at its
+    # bring the next change forward. Each settle is about 2 ns over the longest measured at its
     # process's corners (doc/time_step.md, doc/stair_settle.md), and they must be measured
     # again whenever the bias or the top node changes. The servo is slowest in ss silicon.
     # A process measured at none of these corners, or a run with no process given, takes

@@ -93,6 +93,22 @@ proc stair_settle::check {longest} {
     }
 }
 
+# The staircase settle that tcl/circuit.tcl gives each process, and its margin over the
+# longest measured there
+proc stair_settle::margin_line {longest} {
+    set parts {}
+    dict for {process found} $longest {
+        set given [lindex [circuit::settles_of $process] 2]
+        lappend parts [format "%.2f ns for %s (%.2f ns over)" [expr {$given * 1e9}] $process \
+                [expr {($given - [dict get $found settle]) * 1e9}]]
+    }
+    if {[llength $parts] > 1} {
+        lset parts end "and [lindex $parts end]"
+    }
+    set separator [expr {[llength $parts] > 2 ? ", " : " "}]
+    return "tcl/circuit.tcl gives circuit::stair_settle [join $parts $separator]."
+}
+
 proc stair_settle::process_line {longest} {
     set parts {}
     dict for {process found} $longest {
@@ -152,8 +168,9 @@ error is the later window there against the last window before the next change.
 |---|---|---|---|---|---|
 [join $rows \n]
 
-[process_line $longest] circuit::stair_settle is set 2 ns
-over it for its process (tcl/circuit.tcl). A process measured at none of these corners
+[process_line $longest] [margin_line $longest] A settle can read no
+longer than its held time, so a step that had not settled inside the run would read its
+held time. A process measured at none of these corners
 takes the longest staircase settle of tcl/circuit.tcl, [format %.2f [expr {$unmeasured * 1e9}]] ns, and every staircase step
 still proves its own settling with two windows.
 "

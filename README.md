@@ -29,61 +29,70 @@ the trim routine picks its codes on it.
 
 ## Results
 
-Figures from the clean-clone `bash .ci/run` of commit aa5ca9e (its `make test`, both
-`signoff run`s). The static DAC, reference mirror, test mux and ring are schematics with
-estimated wire loads, and the dynamic DAC's unit array is extracted (capacitance only) in
-every bench. Limits are the specification's. doc/datasheet.md gives every row with its least,
-tt and greatest value, generated from the same run. Later commits change documents and the
-plot scripts only.
+Figures from the clean-clone `bash .ci/run` of commit 114c90c (its `make test`, both
+`signoff run`s), on a machine without gnuplot before the run and with an empty HOME. The
+static DAC, reference mirror, test mux and ring are schematics with estimated wire loads, and
+the dynamic DAC's unit array is extracted (capacitance only) in every bench. Limits are the
+specification's. doc/datasheet.md gives every row with its least, tt and greatest value,
+generated from the same run. Later commits change documents, the settle table's generator
+and its test only.
 
 Both configurations ended in SIGNOFF PASS: every row of signoff/odisweep.toml at every
 corner, its three planted faults caught, and DRC, LVS, extraction, array_dnl and the layout
-fault of signoff/dynamic_dac_array.toml. The one item still open is the CI time, which is a
-plan budget and not a check (ci_budget in signoff/pending, which CI prints).
+fault of signoff/dynamic_dac_array.toml. CI took 45.8 minutes. signoff/pending holds one item,
+the drawn ring (ring_dco), whose configuration does not exist yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| fh_reach, f_H error after trim | at most 20 MHz | 4.05 | 11.45 (ff_cold) | met at every corner |
-| span after trim | 475 to 525 MHz | 498.6 | 494.7 (ff_hot) to 503.8 (ff_cold) | met at every corner |
-| span error (stretch) | at most 10 MHz | 1.40 | 5.32 (ff_hot) | met at every corner |
-| INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.127 worst | | met |
-| DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.126 worst | | met |
-| linearity, nine codes | at most 15 MHz | 1.64 | 2.60 (ss_hot) | met at every corner |
-| test mode, nine codes | at most 2% | 0.082 | 0.174 (ss_hot) | met at every corner |
-| model agreement, nine codes | at most 15 MHz | 1.90 | 2.45 (ff_cold) | met at every corner |
-| sweep f_top | at most 4.275 GHz | 4.2459 | 4.2568 (ss_cold) | met at every corner |
-| sweep f_bottom | at least 3.70 GHz | 3.7473 | 3.7473 (tt) | met at every corner |
-| sweep slope step (monotonic) | at least 0 MHz | 116.2 | 113.9 (ss_hot) | met at every corner |
-| power, tt, modulating | at most 2.4 mW | 1.977 | | met |
-| start-up | at most 50 ns | 20.7 | 30.0 (ss_cold) | met at every corner |
-| bias_stability, static bias loop phase margin | at least 45 degrees | 54.6 | 49.9 (ss_cold) | met at every corner |
+| fh_reach, f_H error after trim | at most 20 MHz | 3.35 | 11.59 (ff_cold) | met at every corner |
+| span after trim | 475 to 525 MHz | 498.6 | 494.7 (ff_hot) to 503.1 (ss_cold) | met at every corner |
+| span error (stretch) | at most 10 MHz | 1.36 | 5.26 (ff_hot) | met at every corner |
+| INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.113 worst | | met |
+| DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.113 worst | | met |
+| linearity, nine codes | at most 15 MHz | 1.63 | 2.75 (ss_hot) | met at every corner |
+| test mode, nine codes, TEST_EN raised while the ring runs | at most 2% | 0.148 | 0.330 (ss_hot) | met at every corner |
+| model agreement, nine codes | at most 15 MHz | 1.95 | 2.42 (ff_cold) | met at every corner |
+| sweep f_top | at most 4.275 GHz | 4.2465 | 4.2615 (ff_cold) | met at every corner |
+| sweep f_bottom | at least 3.70 GHz | 3.7480 | 3.7442 (ss_hot) | met at every corner |
+| sweep slope step (monotonic) | at least 0 MHz | 116.1 | 115.0 (ss_hot) | met at every corner |
+| power, tt, modulating | at most 2.4 mW | 2.002 | | met |
+| start-up, reference rising with VDD | at most 50 ns | 18.7 | 32.5 (ss_cold) | met at every corner |
+| bias_stability, worst of the main stage and the follower, 0.08 to 0.50 V | at least 45 degrees | 54.7 | 53.3 (ss_cold) | met at every corner |
 | logic bench, failed checks | 0 | 0 | | met |
 | logic reset, unknown outputs | 0 | 0 | | met |
 | flow, route violations | 0 | 0 | | met |
 | slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.295 (slow), 0.107 (fast) | | met |
-| array_dnl, extracted array alone, 20 samples at tt | at most 0.5 LSB | 0.127 worst | | met |
+| array_dnl, extracted array alone, 20 samples at tt | at most 0.5 LSB | 0.113 worst | | met |
 
 The trim at each corner, from the same run (trim bench):
 
 | Corner | Static code | Trim code | f_H (GHz) | Span (MHz) | I_TOP (uA) | V_TOP (V) | Confirming runs | Model f_H offset (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30 | 18 | 4.2460 | 498.6 | 492.5 | 0.938 | 1 | 2.0 |
-| ss_cold | 51 | 26 | 4.2576 | 500.1 | 540.1 | 1.034 | 1 | -1.2 |
-| ss_hot | 43 | 25 | 4.2500 | 497.1 | 523.8 | 1.025 | 1 | 1.3 |
-| ff_cold | 18 | 12 | 4.2386 | 503.8 | 464.9 | 0.859 | 2 | -1.1 |
-| ff_hot | 12 | 10 | 4.2561 | 494.7 | 437.7 | 0.823 | 1 | 1.3 |
+| tt | 30 | 18 | 4.2467 | 498.6 | 492.6 | 0.938 | 1 | 2.1 |
+| ss_cold | 50 | 27 | 4.2490 | 503.1 | 538.5 | 1.033 | 1 | -0.8 |
+| ss_hot | 43 | 26 | 4.2469 | 502.9 | 523.2 | 1.024 | 1 | 1.1 |
+| ff_cold | 19 | 12 | 4.2616 | 502.7 | 468.3 | 0.860 | 1 | -1.5 |
+| ff_hot | 13 | 10 | 4.2570 | 494.7 | 437.8 | 0.824 | 1 | 1.4 |
 
 The spread of I_TOP at f_H is 1.23 (ss_cold against ff_hot), inside the 1.6 budget, and the
-static code lies within 4 to 59 at every corner. The nine-code and sweep benches ran at the
-model's codes, which are the trim bench's at four corners; at ff_cold the model chose trim 11
-and the trim bench's second run kept 12. The sweep's final code-0 step lies within 1.97 MHz of
-the model's f_H at every corner (f_top_vs_trim_mhz, 3 MHz in the plan).
+static code lies within 4 to 59 at every corner. The sweep bench ran the same confirmation
+before its triangle and kept the same codes at every corner, each with one confirming run.
+Its final code-0 step lies within 0.85 MHz of that confirmed f_H at every corner
+(f_top_vs_trim_mhz, 3 MHz in the plan). The nine-code bench ran at the model's codes, which
+are these at every corner in this run.
 
-The real-number model answered the nine codes at tt in 0.14 s of wall time, against 2120 s for
-the nine-code staircase's ngspice run in the same CI run (model_speed_ratio 15,032 at tt, from
-15,032 to 49,168 over the corners; both are wall times, with the staircase niced on a loaded
-machine). In a `signoff sim signoff/odisweep.toml nine_codes --corner tt` run beside a few
-others the ratio was 10,202 (0.097 s against 989 s).
+The test pin in the running circuit carries the in-circuit current within 0.148% at tt and
+0.330% at worst (ss_hot), against 0.095% and 0.188% for the DC deck beside it. A scratch copy
+with TEST_EN tied low at the mux read 100.0001% at tt and failed the row
+(doc/design_failures.md). With the reference and the test-pin source rising with VDD, the
+sweep's start-up is 14.2 to 32.5 ns, and the reset is released at 62.5 ns, 21 ns after the
+slowest corner has settled. The sweep's power is 2.002 mW at tt on the transistors, and
+2.160 mW with the OpenROAD flow's 0.158 mW estimate for the DDS added (an estimate, not the
+power row).
+
+The real-number model answered the nine codes at tt in 0.070 s of wall time, against 1607 s
+for the nine-code staircase's ngspice run in the same CI run (model_speed_ratio 23,058 at tt,
+from 19,608 to 34,600 over the corners; both are wall times on a loaded machine).
 
 The M = 2048 spectra (`make spectra`, model at tt) show a carrier 498.75 MHz wide at -10 dB
 around 3.998 GHz, and a code whose third harmonic lies 19.0 dB under its fundamental, as a
@@ -127,15 +136,15 @@ make sweep
 make test
 ```
 
-`make sweep` builds the logic, draws the unit array, builds the model at tt and runs the whole
-circuit at the model's trim through one M = 8192 triangle, then prints the step frequencies,
-the slopes, the power and the start-up. It costs about 40 CPU-minutes: about 2 for the
-model's block runs and about 37 for one single-threaded ngspice transient of 275.5 ns. In CI,
-where it shared the cores with every other bench, it took 50 to 58 minutes.
+`make sweep` builds the logic, draws the unit array, builds the model at tt, confirms the
+model's trim with one or two whole-circuit runs and runs the whole circuit at the confirmed
+trim through one M = 8192 triangle, then prints the step frequencies, the slopes, the power
+and the start-up. In CI, where it shared the cores with every other bench, it took 36 to 40
+minutes a corner (table under CPU time).
 
 `make test` is what CI runs: the unit tests, then both sign-off configurations with their
-planted faults. It took 68.5 minutes and 502 CPU-minutes in CI on 8 cores (table under CPU
-time), and on 2 cores it would take about 250 minutes.
+planted faults. It took 45.8 minutes and 338 CPU-minutes in CI on 8 cores (table under CPU
+time), and on 2 cores it would take about 170 minutes.
 
 Both first run `make packages`, which installs the Debian packages of the tests and benches
 (tcl, tcllib, make, time, patch and gnuplot-nox) when any is missing, and does nothing when
@@ -237,29 +246,33 @@ Liberty corners, and times the routed block at each corner alone with a 5% derat
 ## CPU time
 
 Every ngspice run uses one thread. The figures are from the clean-clone `bash .ci/run` of
-commit aa5ca9e on this machine's 8 cores, where signoff starts every run of the models
+commit 114c90c on this machine's 8 cores, where signoff starts every run of the models
 configuration at once, the array configuration runs beside it, and the faults follow.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| whole CI (`make test` under /usr/bin/time) | 68.5 min (4107 s) | 502 CPU-minutes (29,944 s user, 187 s system) |
-| signoff run of signoff/odisweep.toml, spec check | 58.6 min | |
-| its fault check, three faults (eleven runs) | 9.7 min | |
-| signoff run of signoff/dynamic_dac_array.toml, spec check (beside the main run) | 12.0 min | |
-| sweep bench, each corner (the longest runs) | 50 to 58 min | about 37 CPU-minutes each, its 275.5 ns transient at about 8 CPU-seconds a nanosecond |
-| nine-code bench, each corner (niced) | 50 to 56 min | |
-| trim bench, each corner | 15 to 21 min (ff_cold, two confirming runs) | |
-| dnl bench, all 20 samples at tt (niced) | 35 min | |
-| static bias bench, each corner | 6 to 7 min | |
-| logic and flow benches (niced) | 25 and 26 min | |
+| whole CI (`make test` under /usr/bin/time) | 45.8 min (2750 s) | 338 CPU-minutes (20,163 s user, 144 s system) |
+| signoff run of signoff/odisweep.toml, spec check | 39.6 min | |
+| its fault check, three faults (eleven runs) | 5.7 min | |
+| signoff run of signoff/dynamic_dac_array.toml, spec check (beside the main run) | 7.5 min | |
+| sweep bench, each corner, its confirming run included | 36 to 40 min | |
+| its confirming run, each corner | 6.2 to 9.9 min | |
+| nine-code bench, each corner (niced) | 35 to 40 min | its staircase 26 to 31 CPU-minutes (ngspice's own count) |
+| trim bench, each corner | 9.1 to 12.3 min | |
+| dnl bench, all 20 samples at tt (niced) | about 21 min | |
+| static bias bench, each corner | 5.5 to 6.5 min | |
+| logic and flow benches (niced) | 13.2 and 13.4 min | |
 
-The wall times of the benches are from their run folders' file times, with every run sharing
-the cores. CI came down from 86.7 minutes and 594 CPU-minutes (commit 64dc346, without the
-logic bench, the flow and three of the four faults) to 68.5 minutes and 502 CPU-minutes, but
-not to the plan's 60 minutes (ci_budget in signoff/pending, with the attempts in
-doc/design_failures.md). CI is bound by its total CPU time, and the five sweeps alone take
-185 CPU-minutes. On 2 cores the same work would take about 250 minutes, past the 120 minutes
-that CI is given, so CI needs a machine with 8 cores.
+The wall times of the benches are from their run folders' file times, and the confirming
+run's from the sweep bench's own trim_wall_s, with every run sharing the cores. CPU time
+depends on that sharing: the nine-code staircase at tt took 26.4 CPU-minutes in CI, and its
+tt run of the same length took 9.4 CPU-minutes on an idle core, of which 2.6 were its
+test-mode steps (doc/design_failures.md). The sweep's confirming run cost 1.6 minutes at tt
+and 3.6 minutes at ff_cold (two runs) in single-corner runs beside a few others. The CI run before this one (commit
+aa5ca9e) took 68.5 minutes and 502 CPU-minutes on 8 cores with less work, so the CI time
+varies with the machine by more than the work does. CI is bound by its total CPU time and
+needs 8 cores: on 2 cores this run's 338 CPU-minutes would take about 170 minutes, past the
+120 minutes that CI is given.
 
 ## Notes for users
 

@@ -141,6 +141,12 @@ tt (1.9986 mW against 1.9764 mW without the kick) and in dac_block's reference p
 against 247.4 uW at tt). The other sweep figures moved by 0.1 MHz at most (f_top 4.2459 and
 4.2569 GHz, f_bottom 3.7473 and 3.7576 GHz at tt and ss_cold).
 
+The static and trim bits of the ramped benches came from DC sources at the final VDD as well,
+and now rise with the supply too. After the servo repair below, the clean-clone CI of commit
+114c90c read start-up 18.7 ns (tt), 32.5 ns (ss_cold), 15.8 ns (ss_hot), 20.9 ns (ff_cold)
+and 14.2 ns (ff_hot) in the sweep bench, so the slowest corner settles 21 ns before the reset
+is released.
+
 ## Logic and benches
 
 **Timestep too small with d_cosim.** The DDS deck stopped at times where a source corner met a
@@ -224,6 +230,16 @@ now bound by its total CPU time, of which the five sweeps take 185 CPU-minutes, 
 60 minutes of the plan are not reached (ci_budget in signoff/pending). A faster servo, which
 would shorten every ss settle, and a cheaper deck for the ring's whole-circuit runs are the
 remaining levers.
+
+The clean-clone CI of 114c90c, with more work than aa5ca9e (the test-mode steps in every
+nine-code run, the confirming runs and 25 ns more in every sweep, a wider DC sweep and a third
+headroom point in static_bias), took 45.8 minutes and 338 CPU-minutes: 39.6 minutes of rows
+and 5.7 of faults, with the array configuration beside them. The code changes between the two
+runs add CPU, so the difference comes from the machine (the same benches report CPU times
+that move with how the cores are shared, for example 26.4 CPU-minutes for the tt nine-code
+staircase in CI against 9.4 on an idle core). The plan's 60 minutes are met in this run, and
+ci_budget is no longer listed in signoff/pending, but a slower machine of the same kind could
+take it past them again.
 
 Four more cuts were tried and not kept. The bypass option gained nothing in a 25 ns
 whole-circuit run. KLU saved 4 to 7% of a whole-circuit run, too
