@@ -202,7 +202,7 @@ puts ""
 
 table "Ring (bench/ring.sp)" {{V_TOP (V)} {f at VDD - 0.10 V (GHz)} {I_TOP (uA)} {Drift (MHz)}} $ringRows
 table "Static DAC and servo (bench/blocks/static_bias.sp)" \
-        {{Phase margin (deg)} {Spread 0.10 to 0.40 V (%)} {Time constant (ns)} {VBPS settling (ns)} {Start-up from the dead state}} \
+        {{Phase margin, worst of both amplifiers (deg)} {Spread 0.08 to 0.50 V (%)} {Time constant (ns)} {VBPS settling (ns)} {Start-up from the dead state}} \
         $staticRows
 puts "The model rows come from the real-number model built at the crossing (bench/model_range.tcl):"
 puts "DC sweeps of both DACs and forced-ring runs, solved for the top node. They give the codes"

@@ -102,8 +102,12 @@ sampled triangle's does. The OpenROAD flow (`make flow`) places and routes 182 s
 
 The crossed corners (ff on the low supply, ss on the high supply, tt with both passive
 corners, and ss and ff with the opposite passives) are run outside CI by
-`make crossed-corners` and recorded in doc/crossed_corners.md: every block works at every
-crossing and no limit is missed there.
+`make crossed-corners` and recorded in doc/crossed_corners.md, last run on the code of
+commit 114c90c (schematic, the array extracted): every block works at every crossing and no
+limit is missed there. Three budgets are missed there: the static current spread at ff_hot
+on either supply (3.3 and 3.4%), VBN settling with the reference rising with VDD (38.0 ns at
+ff_hot on 1.14 V and 36.8 ns at ss_cold on 1.26 V, against 35 ns), and the compliance and
+time constant as at the locked corners.
 
 ## Sign-off
 

@@ -34,16 +34,16 @@ architecture's, and a budget missed here is written down but not a failure of th
 
 ## Static DAC and servo (bench/blocks/static_bias.sp)
 
-| Crossing | Phase margin (deg) | Spread 0.10 to 0.40 V (%) | Time constant (ns) | VBPS settling (ns) | Start-up from the dead state | Works | Limits missed | Budgets missed |
+| Crossing | Phase margin, worst of both amplifiers (deg) | Spread 0.08 to 0.50 V (%) | Time constant (ns) | VBPS settling (ns) | Start-up from the dead state | Works | Limits missed | Budgets missed |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 58.0 | 1.66 | 2.62 | 8.8 | yes | yes | none | time constant over 1.5 ns |
-| ff_cold_low | 55.7 | 0.42 | 2.31 | 10.1 | yes | yes | none | time constant over 1.5 ns |
-| ss_hot_high | 53.7 | 0.64 | 3.95 | 13.2 | yes | yes | none | time constant over 1.5 ns |
-| ss_cold_high | 52.5 | 0.67 | 3.63 | 14.4 | yes | yes | none | time constant over 1.5 ns |
-| tt_wcs | 52.5 | 0.55 | 3.37 | 12.6 | yes | yes | none | time constant over 1.5 ns |
-| tt_bcs | 56.5 | 0.60 | 2.71 | 10.9 | yes | yes | none | time constant over 1.5 ns |
-| ss_cold_bcs | 51.4 | 0.79 | 4.26 | 16.3 | yes | yes | none | time constant over 1.5 ns |
-| ff_hot_wcs | 57.1 | 1.76 | 3.22 | 7.6 | yes | yes | none | time constant over 1.5 ns |
+| ff_hot_low | 56.6 | 3.32 | 3.07 | 7.4 | yes | yes | none | current spread over 3%, time constant over 1.5 ns |
+| ff_cold_low | 56.2 | 1.45 | 3.00 | 10.6 | yes | yes | none | time constant over 1.5 ns |
+| ss_hot_high | 53.5 | 1.68 | 4.55 | 13.2 | yes | yes | none | time constant over 1.5 ns |
+| ss_cold_high | 53.3 | 0.63 | 4.64 | 15.0 | yes | yes | none | time constant over 1.5 ns |
+| tt_wcs | 52.8 | 1.62 | 4.09 | 12.7 | yes | yes | none | time constant over 1.5 ns |
+| tt_bcs | 56.3 | 1.71 | 3.45 | 11.6 | yes | yes | none | time constant over 1.5 ns |
+| ss_cold_bcs | 55.9 | 0.60 | 5.26 | 18.1 | yes | yes | none | time constant over 1.5 ns |
+| ff_hot_wcs | 55.0 | 3.41 | 3.68 | 6.5 | yes | yes | none | current spread over 3%, time constant over 1.5 ns |
 
 The model rows come from the real-number model built at the crossing (bench/model_range.tcl):
 DC sweeps of both DACs and forced-ring runs, solved for the top node. They give the codes
@@ -53,27 +53,27 @@ that the model-first trim would confirm on transistors, not a whole-circuit run.
 
 | Crossing | f, static 0 (GHz) | f, static 63 (GHz) | Static code | f_H (GHz) | Trim code | Span (MHz) | Works | Limits missed | Budgets missed |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 3.816 | 5.575 | 14 | 4.2400 | 11 | 495.6 | yes | none | none |
-| ff_cold_low | 3.600 | 5.384 | 22 | 4.2624 | 13 | 503.4 | yes | none | none |
-| ss_hot_high | 3.241 | 4.802 | 39 | 4.2418 | 23 | 496.3 | yes | none | none |
-| ss_cold_high | 3.062 | 4.635 | 47 | 4.2591 | 25 | 501.9 | yes | none | none |
-| tt_wcs | 3.341 | 4.987 | 33 | 4.2428 | 19 | 502.5 | yes | none | none |
-| tt_bcs | 3.484 | 5.193 | 27 | 4.2566 | 17 | 495.7 | yes | none | none |
-| ss_cold_bcs | 3.129 | 4.732 | 43 | 4.2588 | 24 | 500.8 | yes | none | none |
-| ff_hot_wcs | 3.743 | 5.468 | 17 | 4.2447 | 12 | 506.6 | yes | none | none |
+| ff_hot_low | 3.792 | 5.544 | 15 | 4.2434 | 11 | 495.4 | yes | none | none |
+| ff_cold_low | 3.603 | 5.389 | 21 | 4.2365 | 13 | 504.0 | yes | none | none |
+| ss_hot_high | 3.236 | 4.795 | 40 | 4.2596 | 24 | 504.9 | yes | none | none |
+| ss_cold_high | 3.078 | 4.658 | 46 | 4.2573 | 25 | 501.8 | yes | none | none |
+| tt_wcs | 3.342 | 4.990 | 33 | 4.2450 | 19 | 502.3 | yes | none | none |
+| tt_bcs | 3.483 | 5.192 | 27 | 4.2557 | 17 | 495.7 | yes | none | none |
+| ss_cold_bcs | 3.151 | 4.743 | 42 | 4.2546 | 25 | 503.9 | yes | none | none |
+| ff_hot_wcs | 3.712 | 5.425 | 18 | 4.2385 | 11 | 493.6 | yes | none | none |
 
 ## Reference mirror, dynamic DAC and test mux (bench/blocks/dac_block.sp)
 
 | Crossing | VBN settling (ns) | VCN settling (ns) | Full scale (uA) | INL (LSB) | DNL (LSB) | Compliance (V) | Leakage, code 7 (%) | Works | Limits missed | Budgets missed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 28.9 | 18.0 | 78.5 | 0.006 | 0.007 | 0.399 | 0.000 | yes | none | compliance over 0.35 V |
-| ff_cold_low | 17.1 | 14.5 | 76.7 | 0.003 | 0.004 | 0.295 | 0.000 | yes | none | none |
-| ss_hot_high | 13.1 | 20.3 | 70.4 | 0.011 | 0.011 | 0.393 | 0.000 | yes | none | compliance over 0.35 V |
-| ss_cold_high | 31.5 | 16.2 | 67.4 | 0.006 | 0.006 | 0.289 | 0.000 | yes | none | none |
-| tt_wcs | 12.0 | 17.5 | 71.8 | 0.006 | 0.007 | 0.335 | 0.000 | yes | none | none |
-| tt_bcs | 11.2 | 16.8 | 73.2 | 0.006 | 0.006 | 0.337 | 0.000 | yes | none | none |
-| ss_cold_bcs | 12.9 | 17.5 | 66.5 | 0.005 | 0.005 | 0.287 | 0.000 | yes | none | none |
-| ff_hot_wcs | 10.2 | 17.1 | 79.4 | 0.008 | 0.009 | 0.403 | 0.000 | yes | none | compliance over 0.35 V |
+| ff_hot_low | 38.0 | 25.5 | 78.5 | 0.006 | 0.007 | 0.399 | 0.000 | yes | none | bias settling over 35 ns, compliance over 0.35 V |
+| ff_cold_low | 23.0 | 19.3 | 76.7 | 0.003 | 0.004 | 0.295 | 0.000 | yes | none | none |
+| ss_hot_high | 18.2 | 27.7 | 70.4 | 0.011 | 0.011 | 0.393 | 0.000 | yes | none | compliance over 0.35 V |
+| ss_cold_high | 36.8 | 21.4 | 67.4 | 0.006 | 0.006 | 0.289 | 0.000 | yes | none | bias settling over 35 ns |
+| tt_wcs | 16.4 | 23.5 | 71.8 | 0.006 | 0.007 | 0.335 | 0.000 | yes | none | none |
+| tt_bcs | 16.0 | 22.2 | 73.2 | 0.006 | 0.006 | 0.337 | 0.000 | yes | none | none |
+| ss_cold_bcs | 18.9 | 24.2 | 66.5 | 0.005 | 0.005 | 0.287 | 0.000 | yes | none | none |
+| ff_hot_wcs | 13.7 | 24.7 | 79.4 | 0.008 | 0.009 | 0.403 | 0.000 | yes | none | compliance over 0.35 V |
 
 ## Sub-carrier logic, bridges and buffers (bench/blocks/dds_block.sp)
 
