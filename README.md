@@ -104,10 +104,10 @@ The crossed corners (ff on the low supply, ss on the high supply, tt with both p
 corners, and ss and ff with the opposite passives) are run outside CI by
 `make crossed-corners` and recorded in doc/crossed_corners.md, last run on the code of
 commit 114c90c (schematic, the array extracted): every block works at every crossing and no
-limit is missed there. Three budgets are missed there: the static current spread at ff_hot
-on either supply (3.3 and 3.4%), VBN settling with the reference rising with VDD (38.0 ns at
-ff_hot on 1.14 V and 36.8 ns at ss_cold on 1.26 V, against 35 ns), and the compliance and
-time constant as at the locked corners.
+limit is missed there. Besides the compliance and the servo's time constant, which miss their
+budgets at the locked corners too, two budgets are missed there: the static current spread at
+ff_hot on either supply (3.3 and 3.4% against 3%), and VBN settling with the reference rising
+with VDD (38.0 ns at ff_hot on 1.14 V and 36.8 ns at ss_cold on 1.26 V, against 35 ns).
 
 ## Sign-off
 
