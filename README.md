@@ -34,8 +34,9 @@ Figures from the clean-clone `bash .ci/run` of commit 114c90c (its `make test`, 
 static DAC, reference mirror, test mux and ring are schematics with estimated wire loads, and
 the dynamic DAC's unit array is extracted (capacitance only) in every bench. Limits are the
 specification's. doc/datasheet.md gives every row with its least, tt and greatest value,
-generated from the same run. Later commits change documents, the settle table's generator
-and its test only.
+generated from the same run. Later commits change documents, the generators of the staircase
+settle and crossed-corner tables with a test, a comment in tcl/circuit.tcl and
+signoff/pending, and `make unit` passed on a clean clone of the last of them.
 
 Both configurations ended in SIGNOFF PASS: every row of signoff/odisweep.toml at every
 corner, its three planted faults caught, and DRC, LVS, extraction, array_dnl and the layout
@@ -143,8 +144,9 @@ make test
 `make sweep` builds the logic, draws the unit array, builds the model at tt, confirms the
 model's trim with one or two whole-circuit runs and runs the whole circuit at the confirmed
 trim through one M = 8192 triangle, then prints the step frequencies, the slopes, the power
-and the start-up. In CI, where it shared the cores with every other bench, it took 36 to 40
-minutes a corner (table under CPU time).
+and the start-up. In a clean clone with an empty HOME it took 21 minutes on this machine beside
+a few other runs and printed the tt figures of the CI run below; in CI, where it shared the
+cores with every other bench, it took 36 to 40 minutes a corner (table under CPU time).
 
 `make test` is what CI runs: the unit tests, then both sign-off configurations with their
 planted faults. It took 45.8 minutes and 338 CPU-minutes in CI on 8 cores (table under CPU
