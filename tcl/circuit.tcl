@@ -22,14 +22,14 @@ namespace eval circuit {
     # Calibration and nine-code steps: settling after the start, after a full-scale code
     # step and after a 7-code staircase step, then two windows back to back that must agree
     # within the tolerance. Each step ends 0.2 ns after its last window, because bit skew can
-    # bring the next change forward. Each settle is about 2 ns over the longest measured at its
+    # bring the next change forward. Each settle is 2 ns over the longest measured at its
     # process's corners (doc/time_step.md, doc/stair_settle.md), and they must be measured
     # again whenever the bias or the top node changes. The servo is slowest in ss silicon.
     # A process measured at none of these corners, or a run with no process given, takes
     # the longest of each settle.
     variable settles {
         tt {7.25e-9 9.25e-9 6.5e-9}
-        ss {19.75e-9 16.25e-9 11.25e-9}
+        ss {19.75e-9 16.25e-9 11.5e-9}
         ff {7.25e-9 9.75e-9 6.5e-9}
     }
     variable length 3.8e-9
@@ -188,43 +188,34 @@ proc circuit::pwl {levels} {
     return [regsub -all {(\S+) ([01])(?= |$)} $points {\1 {\2*vdd}}]
 }
 
+# A source value, or a PWL that rises to it with the supply's 10 ns ramp
+proc circuit::Rising {value ramp} {
+    expr {$ramp ? "PWL(0 0 10n $value)" : $value}
+}
+
 # Bench sources: supply, reference current, static and trim codes, and the test pin.
 # SCHEDULE lists time, code and test enable, each held from its time on.
 proc circuit::sources {static trim schedule {testVolts 0.6} {ramp 0}} {
+    # With the ramp every source rises with the supply, because nothing on the same rail
+    # can drive a current before VDD is up.
     set text "* supply\n"
-    if {$ramp} {
-        append text "Vdd vdd 0 PWL(0 0 10n {vdd})\n"
-    } else {
-        append text "Vdd vdd 0 {vdd}\n"
-    }
+    append text "Vdd vdd 0 [Rising {{vdd}} $ramp]\n"
 
-    # With the ramp the reference and the test pin rise with the supply, because nothing on
-    # the same rail can drive a current before VDD is up.
     append text "\n* 20 uA reference with its source impedance\n"
-    if {$ramp} {
-        append text "Iref vdd iref PWL(0 0 10n 20u)\n"
-    } else {
-        append text "Iref vdd iref 20u\n"
-    }
-    append text "Riref iref 0 1meg\nCiref iref 0 1p\n"
+    append text "Iref vdd iref [Rising 20u $ramp]\nRiref iref 0 1meg\nCiref iref 0 1p\n"
 
-    append text "\n* static and trim codes through 1 kohm, a high bit rising with the supply\n"
-    set high [expr {$ramp ? "PWL(0 0 10n {vdd})" : "{vdd}"}]
+    append text "\n* static and trim codes through 1 kohm\n"
     foreach {prefix value count} [list static $static 6 trim $trim 5] {
         set index 0
         foreach bit [bits $value $count] {
-            append text "V${prefix}$index ${prefix}${index}_drive 0 [expr {$bit ? $high : 0}]\n"
+            append text "V${prefix}$index ${prefix}${index}_drive 0 [expr {$bit ? [Rising {{vdd}} $ramp] : 0}]\n"
             append text "R${prefix}$index ${prefix}${index}_drive ${prefix}$index 1k\n"
             incr index
         }
     }
 
     append text "\n* test pin held through 50 ohm, with its ammeter\n"
-    if {$ramp} {
-        append text "Vtest test_drive 0 PWL(0 0 10n $testVolts)\n"
-    } else {
-        append text "Vtest test_drive 0 $testVolts\n"
-    }
+    append text "Vtest test_drive 0 [Rising $testVolts $ramp]\n"
     append text "Rtest test_drive test_sense 50\nVitest test_sense test 0\n"
 
     append text "\n* code staircase and test enable, 50 ps edges through 1 kohm\n"

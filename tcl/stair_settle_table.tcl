@@ -82,6 +82,14 @@ proc stair_settle::by_process {settles} {
     return $result
 }
 
+# Parts of a sentence joined as a list, "a, b, and c" or "a and b"
+proc stair_settle::Listing {parts} {
+    if {[llength $parts] > 1} {
+        lset parts end "and [lindex $parts end]"
+    }
+    return [join $parts [expr {[llength $parts] > 2 ? ", " : " "}]]
+}
+
 # The staircase settle that tcl/circuit.tcl gives each process must cover its longest
 proc stair_settle::check {longest} {
     dict for {process found} $longest {
@@ -102,11 +110,7 @@ proc stair_settle::margin_line {longest} {
         lappend parts [format "%.2f ns for %s (%.2f ns over)" [expr {$given * 1e9}] $process \
                 [expr {($given - [dict get $found settle]) * 1e9}]]
     }
-    if {[llength $parts] > 1} {
-        lset parts end "and [lindex $parts end]"
-    }
-    set separator [expr {[llength $parts] > 2 ? ", " : " "}]
-    return "tcl/circuit.tcl gives circuit::stair_settle [join $parts $separator]."
+    return "tcl/circuit.tcl gives circuit::stair_settle [Listing $parts]."
 }
 
 proc stair_settle::process_line {longest} {
@@ -121,11 +125,7 @@ proc stair_settle::process_line {longest} {
         }
         lappend parts $text
     }
-    if {[llength $parts] > 1} {
-        lset parts end "and [lindex $parts end]"
-    }
-    set separator [expr {[llength $parts] > 2 ? ", " : " "}]
-    return "The longest settle by process is [join $parts $separator]."
+    return "The longest settle by process is [Listing $parts]."
 }
 
 proc stair_settle::document {folder run} {

@@ -501,6 +501,16 @@ The main loop's crossover runs from 36 MHz (ss_hot, code 63, 0.08 V) to 238 MHz 
 code 0, 0.40 V). The start-up operating points land at TOP = 0.56 to 0.63 V at code 0 with the
 static current within 5% of the table's.
 
+**The settles lost their margin with the repaired servo.** The settle study of the repaired
+loop (`signoff sim bench/time_step.toml settle`, all five corners) needed 17.75 and 14.25 ns
+at ss_cold and 7.75 ns after a full-scale step at ff_hot, so the ss settles went from 19.25
+and 15.5 to 19.75 and 16.25 ns and the ff step settle from 9.25 to 9.75 ns, 2 ns over each
+(doc/time_step.md). The nine-code staircases of the clean-clone CI of 114c90c then read
+9.50 ns at ss_cold against the 11.25 ns staircase settle, 1.75 ns over, so ss staircases now
+wait 11.5 ns (doc/stair_settle.md), 2 ns over like the other settles. Every staircase step
+of that CI run proved its own settling with two windows, so the longer settle adds margin and
+judges no step differently.
+
 **The static current droops at 0.08 V of headroom at ff_hot.** From 0.50 to 0.08 V the spread
 is 3.55% (code 0), 3.32% (code 32) and 3.19% (code 63) against the 3% budget, nearly all of it
 below 0.15 V, where the unit sources enter triode and the follower's offset (the replica drain

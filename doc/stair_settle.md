@@ -20,8 +20,8 @@ error is the later window there against the last window before the next change.
 | ff_cold | 19 | 12 | 6.52 | 3.75 | 0.03 |
 | ff_hot | 13 | 10 | 6.52 | 4.50 | 0.06 |
 
-The longest settle by process is 4.50 ns for tt (measured at tt), 9.50 ns for ss (measured at ss_cold and ss_hot, longest at ss_cold), and 4.50 ns for ff (measured at ff_cold and ff_hot, longest at ff_hot). tcl/circuit.tcl gives circuit::stair_settle 6.50 ns for tt (2.00 ns over), 11.25 ns for ss (1.75 ns over), and 6.50 ns for ff (2.00 ns over). A settle can read no
+The longest settle by process is 4.50 ns for tt (measured at tt), 9.50 ns for ss (measured at ss_cold and ss_hot, longest at ss_cold), and 4.50 ns for ff (measured at ff_cold and ff_hot, longest at ff_hot). tcl/circuit.tcl gives circuit::stair_settle 6.50 ns for tt (2.00 ns over), 11.50 ns for ss (2.00 ns over), and 6.50 ns for ff (2.00 ns over). A settle can read no
 longer than its held time, so a step that had not settled inside the run would read its
 held time. A process measured at none of these corners
-takes the longest staircase settle of tcl/circuit.tcl, 11.25 ns, and every staircase step
+takes the longest staircase settle of tcl/circuit.tcl, 11.50 ns, and every staircase step
 still proves its own settling with two windows.
