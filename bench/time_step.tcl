@@ -1,4 +1,4 @@
-# Time-step and settling study: tclsh bench/time_step.tcl ring|whole|settle
+# Time-step and settling study: tclsh bench/time_step.tcl ring|whole|cost|settle
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 
 # V_TOP for about 4.25 GHz, interpolated in doc/ring_corners.md
@@ -94,14 +94,19 @@ switch -- $mode {
             file delete $data
         }
     }
-    whole {
-        # The trim's static run, long enough that the window sits past the start transient
+    whole - cost {
+        # The trim's static run, long enough that the window sits past the start transient.
+        # The cost mode runs the common step alone, for the CPU that one simulated
+        # nanosecond of the whole circuit takes.
         set static [dict get $codes $corner]
         set stop 30e-9
         set from 20e-9
         set settings {
             {gear 4 base} {gear 1 base} {trap 4 base} {trap 1 base} {trap 3 base}
             {trap 3 klu} {trap 3 reltol3} {trap 0.75 base}
+        }
+        if {$mode eq "cost"} {
+            set settings {{trap 3 base}}
         }
         puts "static_code = $static"
         foreach setting $settings {
@@ -160,6 +165,6 @@ switch -- $mode {
         }
     }
     default {
-        error "time_step: mode must be ring, whole or settle, got \"$mode\""
+        error "time_step: mode must be ring, whole, cost or settle, got \"$mode\""
     }
 }
