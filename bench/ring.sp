@@ -16,13 +16,13 @@ Cload out 0 50f
 .control
 op
 let supply = v(vdd)
-let high = supply - 0.10
+let high = supply - 0.08
 set points = ( 0.8 0.9 1.0 "$&high" "$&supply" )
 set index = 0
 foreach value $points
   alterparam vtop = $value
   reset
-  tran 1p 32n 0 3p
+  tran 1p 40n 0 3p
 
   * two windows of twenty periods back to back, the later one counts
   meas tran t_first when v(xdut.n1)=$value/2 rise=6
@@ -37,8 +37,21 @@ foreach value $points
   echo "f_ghz_$index = $&f_ghz"
   echo "drift_mhz_$index = $&drift_mhz"
   echo "i_top_ua_$index = $&i_ua"
+  if $index eq 3
+    set reach = "$&f_ghz"
+    set reach_drift = "$&drift_mhz"
+  end
   let next = $index + 1
   set index = "$&next"
+end
+
+* reach at the least headroom of the servoed static DAC, from a settled window only
+* Variables, not vectors, because each tran opens a new plot that hides the last one's.
+if $reach_drift > 1
+  echo "ring: the window at VDD - 0.08 V drifted $reach_drift MHz from the one before"
+  echo "f_reach_ghz = unsettled"
+else
+  echo "f_reach_ghz = $reach"
 end
 .endc
 .end

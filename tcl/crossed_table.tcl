@@ -68,12 +68,12 @@ foreach {corner setting} $crossings {
         }
     }
     lassign [lindex $table 3] volts current frequency
-    set budgets {}
-    if {$frequency < 4.32} {
-        lappend budgets [format "f at VDD - 0.10 V under 4.32 GHz"]
+    set limits {}
+    if {$frequency < 4.25} {
+        lappend limits "ring_reach, f at VDD - 0.08 V under 4.25 GHz"
     }
     lappend ringRows [row $corner [list [cell %.3f $volts] [cell %.3f $frequency] [cell %.1f $current] \
-            [cell %.2f [crossed::figure $figures drift_mhz_3]]] $works {} $budgets]
+            [cell %.2f [crossed::figure $figures drift_mhz_3]]] $works $limits {}]
 }
 
 # static DAC with its servo, and the static range it gives the ring
@@ -200,7 +200,7 @@ puts "A limit is a row of the specification that the figure bears on. A budget i
 puts "architecture's, and a budget missed here is written down but not a failure of the block."
 puts ""
 
-table "Ring (bench/ring.sp)" {{V_TOP (V)} {f at VDD - 0.10 V (GHz)} {I_TOP (uA)} {Drift (MHz)}} $ringRows
+table "Ring (bench/ring.sp)" {{V_TOP (V)} {f at VDD - 0.08 V (GHz)} {I_TOP (uA)} {Drift (MHz)}} $ringRows
 table "Static DAC and servo (bench/blocks/static_bias.sp)" \
         {{Phase margin, worst of both amplifiers (deg)} {Spread 0.08 to 0.50 V (%)} {Time constant (ns)} {VBPS settling (ns)} {Start-up from the dead state}} \
         $staticRows
