@@ -152,5 +152,14 @@ proc trim::report {calibration} {
         puts "model_trim_code = [dict get $model trim]"
         puts [format "model_fh_offset_mhz = %.3f" [expr {$high_offset / 1e6}]]
         puts [format "model_span_offset_mhz = %.3f" [expr {$span_offset / 1e6}]]
+
+        # static range on the model, whose f_H offset is printed above
+        foreach code {0 63} {
+            set frequency [lindex $highs $code]
+            if {$frequency eq ""} {
+                error "trim: the model has no answer at static $code"
+            }
+            puts [format "model_f_static%d_ghz = %.5f" $code [expr {$frequency / 1e9}]]
+        }
     }
 }

@@ -162,6 +162,26 @@ test confirm-1.3 {a lower frequency at code 0 gives a negative span, not a swapp
     format %.0f [dict get [trim::confirm 30 18] span]
 } -result -490000000
 
+# Lines that SCRIPT writes to standard output, run at the caller's level with puts caught
+proc with_output {script} {
+    set ::captured ""
+    rename ::puts ::real_puts
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append ::captured [lindex $args 0] \n
+        } else {
+            ::real_puts {*}$args
+        }
+    }
+    set code [catch {uplevel 1 $script} result options]
+    rename ::puts ""
+    rename ::real_puts ::puts
+    if {$code} {
+        return -options $options $result
+    }
+    return $::captured
+}
+
 # Model-first trim against a stand-in: the model puts f_H at 4.0 GHz + 10 MHz a static
 # code and the span at 400 MHz + 10 MHz a trim code, and the transistors differ by OFFSETS.
 proc stand_in {highOffset spanOffset} {
@@ -197,6 +217,19 @@ test calibrate-1.3 {offsets of the other sign} -body {
     set result [trim::calibrate]
     list $::confirmed [dict get $result static] [dict get $result trim]
 } -result {{{25 10} {28 8}} 28 8}
+
+test report-1.1 {static range from the model's ends, code 0 and code 63 not swapped} -body {
+    stand_in 0 0
+    set lines [split [string trim [with_output {trim::report [trim::calibrate]}]] \n]
+    lsearch -all -inline -regexp $lines {^model_f_static}
+} -result {{model_f_static0_ghz = 4.00000} {model_f_static63_ghz = 4.63000}}
+
+test report-1.2 {a model with no answer at static 63 fails} -body {
+    stand_in 0 0
+    set calibration [trim::calibrate]
+    dict set calibration highs [lreplace [dict get $calibration highs] 63 63 {}]
+    with_output {trim::report $calibration}
+} -returnCodes error -result {trim: the model has no answer at static 63}
 
 file delete -force $scratch [file join [temporaryDirectory] sweep.dat]
 test resample-1.1 {values between sweep points lie on the line through them} -body {
