@@ -3,11 +3,12 @@
 SHELL := bash
 CONFIG := signoff/odisweep.toml
 ARRAY_CONFIG := signoff/dynamic_dac_array.toml
+RING_CONFIG := signoff/ring_dco.toml
 
 include rtl/rtl.mk
 
 .PHONY: all packages test unit signoff sweep flow ring-corners crossed-corners time-step plot clean layout \
-	layout-plot spectra datasheet-plots datasheet
+	extract ring-extraction layout-plot spectra datasheet-plots datasheet
 
 all: rtl
 
@@ -42,19 +43,21 @@ unit: packages rtl
 	tclsh tests/all.tcl
 
 # One job for each bench run, so every run starts at once and the cores are shared alike,
-# because the nine-code and sweep runs are the longest. The array's own configuration runs
-# beside it, and either one failing fails the target.
-signoff: rtl layout
+# because the nine-code and sweep runs are the longest. The array's and the ring's own
+# configurations run beside it, and any one failing fails the target.
+signoff: rtl extract
 	@mkdir -p build
 	status=0; \
 	signoff run $(ARRAY_CONFIG) > build/array_signoff.log 2>&1 & array=$$!; \
+	signoff run $(RING_CONFIG) > build/ring_signoff.log 2>&1 & ring=$$!; \
 	signoff run -j 40 $(CONFIG) || status=1; \
 	wait $$array || status=1; \
-	cat build/array_signoff.log; \
+	wait $$ring || status=1; \
+	cat build/array_signoff.log build/ring_signoff.log; \
 	exit $$status
 
 # Whole circuit at tt, with its step frequencies
-sweep: packages rtl layout
+sweep: packages rtl extract
 	signoff sim $(CONFIG) sweep --corner tt --out build/sweep
 	@grep -h "^step at\|^f_\|^slope\|^power\|^startup" build/sweep/spec/sweep/tt/command.log
 
@@ -69,7 +72,7 @@ plot: packages
 # Carrier and code spectra of the M = 2048 triangle, from the model's tables at tt and the
 # model-first codes, with plots in doc/
 SPECTRA := build/spectra
-spectra: packages rtl layout $(RTL_BUILD)/triangle.vvp
+spectra: packages rtl extract $(RTL_BUILD)/triangle.vvp
 	signoff sim $(CONFIG) model_tables --corner tt --out $(SPECTRA)/tables
 	tclsh tcl/spectra.tcl $(SPECTRA)/tables/spec/model_tables/tt $(SPECTRA) doc 2048
 
@@ -92,14 +95,34 @@ datasheet:
 	mv doc/datasheet.md.new doc/datasheet.md
 
 # Ring bench at all five corners, recorded in doc/ring_corners.md
-ring-corners: layout
+ring-corners: extract
 	signoff sim $(CONFIG) ring --out build/ring
 	tclsh tcl/ring_table.tcl build/ring/spec/ring > doc/ring_corners.md
+
+# Ring bench on the schematic, signoff's netlist, the own extraction and Magic's netlist with
+# pre_layout=1, and dac_block with the unit array at both pre_layout settings, recorded in
+# doc/ring_extraction.md (outside CI)
+RING_EXTRACTION := build/ring_extraction
+EXTRACTION_CONFIG := bench/ring_extraction.toml
+ring-extraction: extract
+	@mkdir -p $(RING_EXTRACTION)
+	tclsh layout/own_extraction.tcl dynamic_dac_array -config $(ARRAY_CONFIG) > $(RING_EXTRACTION)/array.log
+	signoff sim -j 2 $(EXTRACTION_CONFIG) ring --corner tt,ss_cold --schematic --out $(RING_EXTRACTION)/schematic
+	signoff sim -j 2 $(EXTRACTION_CONFIG) ring --corner tt,ss_cold -D ring_netlist= --out $(RING_EXTRACTION)/signoff
+	signoff sim -j 2 $(EXTRACTION_CONFIG) ring --corner tt,ss_cold --out $(RING_EXTRACTION)/own
+	signoff sim -j 2 $(EXTRACTION_CONFIG) ring --corner tt,ss_cold -D ring_netlist=build/own/ring_dco_kept.spice \
+		--out $(RING_EXTRACTION)/kept
+	signoff sim $(EXTRACTION_CONFIG) dac_block --corner tt --out $(RING_EXTRACTION)/array_signoff
+	signoff sim $(EXTRACTION_CONFIG) dac_block --corner tt -D array_netlist=build/own/dynamic_dac_array_kept.spice \
+		--out $(RING_EXTRACTION)/array_kept
+	tclsh tcl/ring_extraction_table.tcl $(RING_EXTRACTION) build/magic/ring_dco.spice build/own/ring_dco.spice \
+		> doc/ring_extraction.md.new
+	mv doc/ring_extraction.md.new doc/ring_extraction.md
 
 # Each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
 # (outside CI)
 CROSSED := build/crossed
-crossed-corners: rtl layout
+crossed-corners: rtl extract
 	for bench in ring static_bias static_step dac_block dds_block model_range; do \
 		signoff sim -j 4 bench/crossed_corners.toml $$bench --out $(CROSSED)/$$bench || exit 1; \
 	done
@@ -109,7 +132,7 @@ crossed-corners: rtl layout
 # Time-step and settling study at the corners, recorded in doc/time_step.md (outside CI,
 # about 70 minutes and 90 CPU-minutes with two runs at once)
 TIME_STEP := build/time_step
-time-step: rtl layout
+time-step: rtl extract
 	signoff sim -j 2 bench/time_step.toml time_step --corner tt,ss_cold,ff_hot --out $(TIME_STEP)/ring
 	signoff sim -j 1 bench/time_step.toml whole_step --corner tt --out $(TIME_STEP)/whole
 	signoff sim -j 2 bench/time_step.toml dds_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(TIME_STEP)/dds
@@ -117,18 +140,28 @@ time-step: rtl layout
 	tclsh tcl/time_step_table.tcl $(TIME_STEP) > doc/time_step.md.new
 	mv doc/time_step.md.new doc/time_step.md
 
-# Unit array GDS from the kit's PCells, remade on every call because it takes seconds
+# Unit array and ring GDS from the kit's PCells, remade on every call because it takes seconds
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/layout/dynamic_dac_array.gds
+RING_GDS := build/layout/ring_dco.gds
 
 layout:
 	@mkdir -p $(dir $(ARRAY_GDS))
 	$(KLAYOUT) -r layout/dynamic_dac_array.py -rd output=$(ARRAY_GDS)
+	$(KLAYOUT) -r layout/ring_dco.py -rd output=$(RING_GDS)
 
-# Picture of the unit array in doc/
+# The ring's own extraction (build/own) from the GDS just drawn, read by its extracted keys.
+# The array keeps signoff's extraction, because its long devices barely move with the
+# kit's device allowance.
+extract: layout
+	tclsh layout/own_extraction.tcl ring_dco N1 N2 N3 ISO1 AC OUTGATE TOP
+
+# Pictures of the unit array and the ring in doc/
 layout-plot: layout
-	$(KLAYOUT) -r layout/plot_array.py -rd gds=$(ARRAY_GDS) -rd output=doc/dynamic_dac_array.png
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(ARRAY_GDS) -rd output=doc/dynamic_dac_array.png \
+		-rd width=800 -rd height=780
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(RING_GDS) -rd output=doc/ring_dco.png
 
 clean:
 	rm -rf build

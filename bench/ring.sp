@@ -17,6 +17,9 @@ Cload out 0 50f
 op
 let supply = v(vdd)
 let high = supply - 0.08
+let half_supply = supply / 2
+set half = "$&half_supply"
+set supply_volts = "$&supply"
 set points = ( 0.8 0.9 1.0 "$&high" "$&supply" )
 set index = 0
 foreach value $points
@@ -33,10 +36,25 @@ foreach value $points
   let drift_mhz = abs(f_ghz * 1e9 - f_early) / 1e6
   meas tran i_avg avg i(vitop) from=t_middle to=t_last
   let i_ua = i_avg * 1e6
+
+  * OUT swing and duty cycle in the same window, fifteen output periods for the duty
+  meas tran out_max max v(out) from=t_middle to=t_last
+  meas tran out_min min v(out) from=t_middle to=t_last
+  meas tran out_rise_first when v(out)=$half rise=30
+  meas tran out_rise_last when v(out)=$half rise=45
+  meas tran out_fall_first when v(out)=$half fall=30
+  meas tran out_fall_last when v(out)=$half fall=45
+  let out_period = (out_rise_last - out_rise_first) / 15
+  let high_first = (out_fall_first - out_rise_first) / out_period
+  let high_last = (out_fall_last - out_rise_last) / out_period
+  let duty = 50 * (high_first - floor(high_first) + high_last - floor(high_last))
+  let swing = 100 * (out_max - out_min) / $supply_volts
   echo "v_top_$index = $value"
   echo "f_ghz_$index = $&f_ghz"
   echo "drift_mhz_$index = $&drift_mhz"
   echo "i_top_ua_$index = $&i_ua"
+  echo "out_swing_pct_$index = $&swing"
+  echo "duty_pct_$index = $&duty"
   if $index eq 3
     set reach = "$&f_ghz"
     set reach_drift = "$&drift_mhz"
