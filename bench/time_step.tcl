@@ -1,11 +1,11 @@
 # Time-step and settling study: tclsh bench/time_step.tcl ring|whole|cost|settle
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 
-# V_TOP for about 4.25 GHz, interpolated in doc/ring_corners.md
-set volts {tt 0.937 ss_cold 1.033 ss_hot 1.024 ff_cold 0.858 ff_hot 0.822}
+# V_TOP at f_H with the drawn ring, from the trim bench
+set volts {tt 0.961 ss_cold 1.057 ss_hot 1.052 ff_cold 0.880 ff_hot 0.848}
 
-# Static codes near f_H with the servoed static DAC, from the trim bench
-set codes {tt 33 ss_cold 52 ss_hot 44 ff_cold 14 ff_hot 12}
+# Static codes at f_H with the drawn ring, from the trim bench
+set codes {tt 30 ss_cold 50 ss_hot 44 ff_cold 19 ff_hot 14}
 
 set options {base "reltol=1e-4" reltol3 "reltol=1e-3" klu "reltol=1e-4 klu"}
 

@@ -9,8 +9,8 @@ XRCAS VDD VCASN VSS rhigh w=0.5u l=7u                         $ about 20 kohm, 1
 XMCASD VCASN VCASN VSS VSS sg13_lv_nmos w=1.2u l=8u ng=3      $ three long narrow fingers put VCASN near 0.9 V
 
 * 1:8 copy sunk from the static DAC servo
-XMCOPY XCOPY IREF VSS VSS sg13_lv_nmos w=16u l=1u ng=8        $ eight input units, 160 uA
-XMCOPYC IBIAS VCASN XCOPY VSS sg13_lv_nmos w=16u l=0.5u ng=4  $ cascode, 40 uA a finger, light on the servo's sense node
+XMCOPY XCOPY IREF VSS VSS sg13_lv_nmos w=22u l=1u ng=11       $ eleven input units, 220 uA for the drawn ring's current at ss
+XMCOPYC IBIAS VCASN XCOPY VSS sg13_lv_nmos w=22u l=0.5u ng=5  $ cascode, 44 uA a finger, light on the servo's sense node
 
 * 1:2 copy into the dynamic reference's own VBP diode
 XMCOPYD YCOPY IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=2        $ two input units, 40 uA
@@ -18,12 +18,12 @@ XMCOPYDC VBP VCASN YCOPY VSS sg13_lv_nmos w=8u l=0.5u ng=2    $ cascode, 20 uA a
 XMVBP VBP VBP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10         $ ten static DAC units (4u/0.5u), 4 uA each
 
 * dynamic reference, base of 26 legs plus binary trim
-XMBASE VBN VBP VDD VDD sg13_lv_pmos w=27.3u l=0.5u ng=26      $ 26 legs of 1.05u/0.5u, one array unit current each
-XTRIM0 VDD VSS VBP TRIM0 VBN reference_trim_leg w=1.05u ng=1  $ 1 leg
-XTRIM1 VDD VSS VBP TRIM1 VBN reference_trim_leg w=2.1u ng=2   $ 2 legs
-XTRIM2 VDD VSS VBP TRIM2 VBN reference_trim_leg w=4.2u ng=4   $ 4 legs
-XTRIM3 VDD VSS VBP TRIM3 VBN reference_trim_leg w=8.4u ng=8   $ 8 legs
-XTRIM4 VDD VSS VBP TRIM4 VBN reference_trim_leg w=16.8u ng=16 $ 16 legs
+XMBASE VBN VBP VDD VDD sg13_lv_pmos w=39.78u l=0.5u ng=26     $ 26 legs of 1.53u/0.5u, one array unit current each, full scale in step with the ring current
+XTRIM0 VDD VSS VBP TRIM0 VBN reference_trim_leg w=1.53u ng=1  $ 1 leg
+XTRIM1 VDD VSS VBP TRIM1 VBN reference_trim_leg w=3.06u ng=2  $ 2 legs
+XTRIM2 VDD VSS VBP TRIM2 VBN reference_trim_leg w=6.12u ng=4  $ 4 legs
+XTRIM3 VDD VSS VBP TRIM3 VBN reference_trim_leg w=12.24u ng=8 $ 8 legs
+XTRIM4 VDD VSS VBP TRIM4 VBN reference_trim_leg w=24.48u ng=16 $ 16 legs
 
 * dynamic cascode bias
 * Fed from VBP rather than a resistor, so VCN does not follow the supply.
@@ -43,7 +43,7 @@ XMDIODEC VBN VCN YDIODE VSS sg13_lv_nmos w=84u l=1u ng=42     $ 42 array cascode
 * and 64% at T = 0, and stays off in steady state.
 XMDET KICK VBN ZDET VSS sg13_lv_nmos w=4u l=4u ng=5            $ five array sources (two 0.8u/4u in series)
 XMDETLOW ZDET VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=5          $ their halves at VSS
-XMDETLOAD KICK VBP VDD VDD sg13_lv_pmos w=2.1u l=0.5u ng=2    $ two legs
+XMDETLOAD KICK VBP VDD VDD sg13_lv_pmos w=3.06u l=0.5u ng=2   $ two legs
 XMKICKP KICKB KICK VDD VDD sg13_lv_pmos w=0.5u l=0.13u        $ inverter, minimum
 XMKICKN KICKB KICK VSS VSS sg13_lv_nmos w=0.36u l=0.13u       $ inverter, minimum
 XMKICK VBN KICKB VDD VDD sg13_lv_pmos w=2u l=0.5u             $ a few hundred uA into the array gates
@@ -65,8 +65,8 @@ XCVCN VCN VSS cparasitic c=10f
 .ends reference_mirror
 
 * one trim bit, PMOS legs whose gates sit at VBP when on and at VDD when off
-.subckt reference_trim_leg VDD VSS VBP EN OUT w=1.05u ng=1
-XMLEG OUT GATE VDD VDD sg13_lv_pmos w={w} l=0.5u ng={ng}     $ legs of 1.05u/0.5u
+.subckt reference_trim_leg VDD VSS VBP EN OUT w=1.53u ng=1
+XMLEG OUT GATE VDD VDD sg13_lv_pmos w={w} l=0.5u ng={ng}     $ legs of 1.53u/0.5u
 XMPT VBP ENB GATE VDD sg13_lv_pmos w=1u l=0.13u               $ gate switch, no DC current
 XMNT VBP EN GATE VSS sg13_lv_nmos w=0.5u l=0.13u              $ gate switch, no DC current
 XMOFF GATE EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u             $ parks the gate at VDD when off
