@@ -130,8 +130,8 @@ switch -- $mode {
         # Code 0 from the operating point as in a calibration run, then a full-scale step
         # to 63, at the common time step
         set static [dict get $codes $corner]
-        set start 40e-9
-        set stepped 25e-9
+        set start 45e-9
+        set stepped 45e-9
         set length $circuit::length
         set tolerance $circuit::tolerance
         set plan [list [list 0 0 [expr {$start - $length - $circuit::guard}] $length average] \

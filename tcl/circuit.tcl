@@ -24,13 +24,16 @@ namespace eval circuit {
     # within the tolerance. Each step ends 0.2 ns after its last window, because bit skew can
     # bring the next change forward. Each settle is 2 ns over the longest measured at its
     # process's corners (doc/time_step.md, doc/stair_settle.md), and they must be measured
-    # again whenever the bias or the top node changes. The servo is slowest in ss silicon.
+    # again whenever the bias or the top node changes. The servo is slowest in ss silicon,
+    # where the drawn ring takes f_H with about 0.08 V of headroom and the loop's crossover
+    # falls to 60 to 80 MHz. The ss staircase settle is estimated from the full step's time
+    # constant until the staircases of a CI run measure it.
     # A process measured at none of these corners, or a run with no process given, takes
     # the longest of each settle.
     variable settles {
-        tt {7.25e-9 9.25e-9 6.5e-9}
-        ss {19.75e-9 16.25e-9 11.5e-9}
-        ff {7.25e-9 9.75e-9 6.5e-9}
+        tt {9.25e-9 8e-9 6.5e-9}
+        ss {32.5e-9 25e-9 16e-9}
+        ff {8.25e-9 8e-9 6.5e-9}
     }
     variable length 3.8e-9
     variable tolerance 1e6

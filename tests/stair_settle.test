@@ -121,7 +121,7 @@ test document-1.1 {a run folder without a corner fails} -body {
 test margin-1.1 {each process's staircase settle with its margin over the longest, ss and tt in either order} -body {
     list [stair_settle::margin_line [stair_settle::by_process {tt 4.5e-9 ss_cold 9.5e-9 ss_hot 9.0e-9}]] \
             [stair_settle::margin_line [stair_settle::by_process {ss_hot 9.5e-9 ss_cold 9.0e-9 tt 4.5e-9}]]
-} -result [list "tcl/circuit.tcl gives circuit::stair_settle 6.50 ns for tt (2.00 ns over) and 11.50 ns for ss (2.00 ns over)." \
-        "tcl/circuit.tcl gives circuit::stair_settle 11.50 ns for ss (2.00 ns over) and 6.50 ns for tt (2.00 ns over)."]
+} -result [list "tcl/circuit.tcl gives circuit::stair_settle 6.50 ns for tt (2.00 ns over) and 16.00 ns for ss (6.50 ns over)." \
+        "tcl/circuit.tcl gives circuit::stair_settle 16.00 ns for ss (6.50 ns over) and 6.50 ns for tt (2.00 ns over)."]
 
 cleanupTests

@@ -107,21 +107,21 @@ test settles-1.3 {settles within those of tcl/circuit.tcl pass} -body {
 
 test settles-1.4 {a step settle longer than its process is given fails} -body {
     time_step::check_settles [time_step::longest_settles [settle_figures {tt 5.0 6.75 ff_cold 4.5 10.0}]]
-} -returnCodes error -result {time_step: the step settle of ff runs is 9.75 ns, ff_cold needs 10.0 ns}
+} -returnCodes error -result {time_step: the step settle of ff runs is 8.0 ns, ff_cold needs 10.0 ns}
 
 test settles-1.5 {a start settle longer than its process is given fails} -body {
-    time_step::check_settles [time_step::longest_settles [settle_figures {tt 7.5 6.75}]]
-} -returnCodes error -result {time_step: the start settle of tt runs is 7.25 ns, tt needs 7.5 ns}
+    time_step::check_settles [time_step::longest_settles [settle_figures {tt 9.5 6.75}]]
+} -returnCodes error -result {time_step: the start settle of tt runs is 9.25 ns, tt needs 9.5 ns}
 
 test settles-1.6 {the table gives each process its corners and a row for the others} -body {
     time_step::settle_table [time_step::longest_settles [settle_figures {
         tt 5.0 6.75 ss_cold 17.25 13.5 ss_hot 14.75 12.25 ff_cold 4.5 6.0 ff_hot 5.25 7.25}]]
 } -result {| Process | Measured at | Start settle (ns) | Longest start (ns) | Step settle (ns) | Longest step (ns) |
 |---|---|---|---|---|---|
-| tt | tt | 7.25 | 5.00 (tt) | 9.25 | 6.75 (tt) |
-| ss | ss_cold, ss_hot | 19.75 | 17.25 (ss_cold) | 16.25 | 13.50 (ss_cold) |
-| ff | ff_cold, ff_hot | 7.25 | 5.25 (ff_hot) | 9.75 | 7.25 (ff_hot) |
-| any other | none | 19.75 | | 16.25 | |
+| tt | tt | 9.25 | 5.00 (tt) | 8.00 | 6.75 (tt) |
+| ss | ss_cold, ss_hot | 32.50 | 17.25 (ss_cold) | 25.00 | 13.50 (ss_cold) |
+| ff | ff_cold, ff_hot | 8.25 | 5.25 (ff_hot) | 8.00 | 7.25 (ff_hot) |
+| any other | none | 32.50 | | 25.00 | |
 }
 
 test settles-1.7 {a missing figure fails} -body {
