@@ -125,14 +125,20 @@ under VDD, where ring_reach is judged. Do not edit by hand.
 ## Ring bench on each netlist
 
 The schematic carries no wiring, signoff's netlist (pre_layout=0) is the fast bound and Magic's
-netlist with pre_layout=1 and its gate terms kept is the slow bound.
+netlist with pre_layout=1 and its gate terms kept is the slow bound. signoff's netlist loses the
+kit's allowance at the gate but keeps Magic's one device a finger, and the kit's subcircuits count
+their fringe term once a device, so part of the two errors cancels and it reads near the schematic
+without wiring.
 
 }
     append text [ring_table $folder] \n\n
     append text "## Wiring on the ring's nets\n\n"
     append text "Capacitance of every extracted capacitor on the net, to any other net, from\n"
-    append text "[file tail $magicPath] (Magic) and [file tail $ownPath] (own extraction).\n\n"
+    append text "$magicPath (Magic) and $ownPath (own extraction).\n\n"
     append text [wiring_table $magicPath $ownPath] \n\n
+    append text "Magic puts the bodies of the two rhigh resistors on nodes of their own, which signoff\n"
+    append text "ties off with 1e15 ohm. Their capacitance, about 1.5 fF in all and 1.2 fF of it to VSS, is\n"
+    append text "missing from AC, ISO2, OUTGATE and OUT in both netlists.\n\n"
     append text "## The unit array keeps signoff's extraction\n\n"
     append text "The array's devices are 4 and 1 um long, so the kit's allowance at the gate edges is a\n"
     append text "small part of their gate load. bench/blocks/dac_block.sp at tt with the array from\n"
