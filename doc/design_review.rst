@@ -251,15 +251,19 @@ belong to the drawn ring and R26 to the array's next drawing step, and neither i
      - The drawn ring adds 3 to 9% to its node capacitance and would leave ss_cold short
        of f_H.
      - blocks rows
-     - Draw the ring and hold its reach on the block alone.
-     - Not built yet: ring_dco stands in signoff/pending until its configuration
-       (ring_reach) exists.
+     - Draw the ring and hold its reach on the block alone. The drawn ring needed three
+       attempts (doc/design_failures.md): it is 1.2 times wider with a larger first
+       isolation stage, and the static and trim currents follow it.
+     - ring_reach in signoff/ring_dco.toml (4.2956 GHz at ss_cold, own extraction), the
+       trim bench's model_f_static63_ghz at ss, and fh_reach, span and the sweep rows with
+       the extracted ring in every bench of signoff/odisweep.toml.
    * - R23
      - Extracted 0.13 um devices at pre_layout=0 read the ring 38% fast.
      - false pass
      - The drawn ring is simulated from the project's own extraction with the kit's
        device load kept.
-     - Not built yet, with the drawn ring.
+     - doc/ring_extraction.md (make ring-extraction): schematic, signoff's netlist, the own
+       extraction and the slow bound side by side at tt and ss_cold.
    * - R24
      - Servo nodes without wire or well estimates (SENSE, the n-wells on REPLICA).
      - margin
@@ -303,19 +307,21 @@ belong to the drawn ring and R26 to the array's next drawing step, and neither i
        to 86 mV at static 63 at ss.
      - blocks rows
      - ring_reach at 0.08 V, and the static current and bias loop judged down to 0.08 V.
-     - static_bias (current_spread_pct, bias_stability); ring_reach once the ring is
-       drawn.
+     - static_bias (current_spread_pct, bias_stability) and ring_reach in
+       signoff/ring_dco.toml.
    * - F8
      - Magic's netlist with pre_layout=1 counts the devices' own gate terms twice.
      - margin
-     - The own extraction takes Magic's in-device gate terms out.
-     - Not built yet, with the drawn ring.
+     - The own extraction takes Magic's in-device gate terms out, measured on bare PCells
+       of every size in the schematic, and writes fingers in the kit's ng form.
+     - layout/own_extraction.tcl on every build, tests/extraction.test, and the slow
+       bound's row in doc/ring_extraction.md (0.9% under the own extraction).
    * - F9
      - signoff extract with the extracted key set reads the own netlist, so a clean clone
        fails and a worked tree simulates an old one.
      - blocks landing
      - Magic's netlist comes from a configuration outside signoff/ every build.
-     - Not built yet, with the drawn ring.
+     - layout/magic.toml and ``make extract``, which every bench target and CI run first.
    * - F10
      - At ff_cold the sweep would fail its own f_H check at the model's codes.
      - blocks landing

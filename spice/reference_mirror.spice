@@ -9,8 +9,8 @@ XRCAS VDD VCASN VSS rhigh w=0.5u l=7u                         $ about 20 kohm, 1
 XMCASD VCASN VCASN VSS VSS sg13_lv_nmos w=1.2u l=8u ng=3      $ three long narrow fingers put VCASN near 0.9 V
 
 * 1:8 copy sunk from the static DAC servo
-XMCOPY XCOPY IREF VSS VSS sg13_lv_nmos w=22u l=1u ng=11       $ eleven input units, 220 uA for the drawn ring's current at ss
-XMCOPYC IBIAS VCASN XCOPY VSS sg13_lv_nmos w=22u l=0.5u ng=5  $ cascode, 44 uA a finger, light on the servo's sense node
+XMCOPY XCOPY IREF VSS VSS sg13_lv_nmos w=16u l=1u ng=8        $ eight input units, 160 uA
+XMCOPYC IBIAS VCASN XCOPY VSS sg13_lv_nmos w=16u l=0.5u ng=4  $ cascode, 40 uA a finger, light on the servo's sense node
 
 * 1:2 copy into the dynamic reference's own VBP diode
 XMCOPYD YCOPY IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=2        $ two input units, 40 uA

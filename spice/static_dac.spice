@@ -43,11 +43,11 @@ XMDOFF DUMMY ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u           $ parks the dummy
 * Array gate servo. The follower holds the replica's drain at TOP through a cascode, and the
 * main stage drives VBPS until the replica current above IBIAS matches the reference current
 * in the sense diode. Every array unit then carries what a replica unit does, IBIAS plus about
-* 24 uA of servo current shared by 44 units (5.6 uA at tt), at any headroom.
+* 24 uA of servo current shared by 32 units (5.7 uA at tt), at any headroom.
 .subckt static_dac_servo VDD VSS IBIAS TOP VBPS DRIVE VCAS FOLLOW
 
 * replica and its cascode
-XMREP REPLICA VBPS VDD VDD sg13_lv_pmos w=176u l=0.5u ng=44   $ 44 array units as fingers, shared drains keep the node light
+XMREP REPLICA VBPS VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32   $ 32 array units as fingers, so each unit carries IBIAS/32 for the drawn ring; shared drains keep the node light
 XMCAS IBIAS VCAS REPLICA REPLICA sg13_lv_pmos w=96u l=0.13u ng=16 $ own well, wide for a VSG that lets the replica drain reach 0.64 V (ss, 0.50 V headroom)
 
 * reference current
@@ -58,7 +58,7 @@ XMREFN REF REF VSS VSS sg13_lv_nmos w=2u l=1u ng=2            $ reference diode,
 XMSENSE IBIAS IBIAS VSS VSS sg13_lv_nmos w=3u l=0.3u ng=2     $ 20 uA, holds IBIAS near 0.5 V (ss_cold), above the IBIAS sink's compliance and under the cascode
 XMSENSEM SENSE IBIAS VSS VSS sg13_lv_nmos w=3u l=0.3u ng=2    $ turns the sense current up
 XMSENSEP SENSE SENSE VDD VDD sg13_lv_pmos w=2u l=0.15u ng=2   $ mirror input, short for a fast mirror
-XMUP DRIVE SENSE VDD VDD sg13_lv_pmos w=4.5u l=0.15u ng=5     $ 2.25 times the sense current, loop gain against margin at ss_cold with IBIAS at 220 uA
+XMUP DRIVE SENSE VDD VDD sg13_lv_pmos w=5.5u l=0.15u ng=5     $ 2.75 times the sense current, loop gain against margin at ss_cold
 XMDOWN DRIVE REF VSS VSS sg13_lv_nmos w=15u l=1u ng=15        $ 7.5 reference diodes, 60 uA, sets the sense current
 
 * follower bias from two array units, so its speed follows the servoed unit current

@@ -328,6 +328,70 @@ start-up detector are split the same way. array_dnl read 0.127, 0.148 and 0.108 
 compliance at code 63 moved by 2 to 3 mV, and ff_hot reads 0.405 V against 0.407 V (`signoff
 sim signoff/odisweep.toml dac_block --corner ff_hot`, extracted array), so it is still open.
 
+## Drawn ring
+
+**Fingers written with m read the ring 15% slow.** Magic writes one device a finger, and the
+first own extraction merged the fingers of each PCell into one device with m. With every wiring
+capacitor taken out, that netlist read 4.161 GHz at ss_cold with TOP at 1.06 V, against 4.868 GHz
+for the schematic (ngspice on copies of a ring bench run folder). The kit's subcircuits divide
+their fringe term cfrw by ng, and their comment asks an extractor that gives as and ad to give ng
+too, so w=2u with m=4 carries the fringe four times where w=8u with ng=4 carries it once. The own
+extraction now merges fingers into one device with ng, their total width and their summed
+junction areas, and the same netlist without wiring read 4.86774 GHz, the schematic's figure to
+five digits.
+
+**The ring drawn at the schematic's sizes missed ring_reach at ss_cold.** The drawn ring (8u/6u
+stages, first isolation stage 1.2u/0.9u) carried 5.1 fF on N1 and 4.1 to 4.2 fF on N2 and N3,
+against the 4.5 and 3 fF that the margin was planned on, and read 4.2349 GHz at ss_cold and
+4.2774 GHz at ss_hot with TOP 0.08 V under VDD (`signoff sim signoff/ring_dco.toml ring`, own
+extraction), against 4.25 GHz. Three attempts followed, each drawn, extracted and run the same
+way, the last two with the larger isolation stage of the next note:
+
+| Attempt | Ring PMOS / NMOS | First isolation stage | ss_cold (GHz) | ss_hot (GHz) | Result |
+|---|---|---|---|---|---|
+| as the schematic | 8u ng=4 / 6u ng=3 | 1.2u / 0.9u | 4.2349 | 4.2774 | missed at ss_cold |
+| 1, more fingers | 8.8u ng=8 / 6.6u ng=4 | 2u / 1.5u | 4.136 | 4.202 | missed: the stages doubled in width, the ring wires grew from 4.62 to 10.74 um and N1 to 7.0 fF |
+| 2, 1.1 times wider | 8.8u ng=4 / 6.6u ng=3 | 2u / 1.5u | 4.2373 | 4.2758 | missed at ss_cold |
+| 3, 1.2 times wider | 9.6u ng=4 / 7.2u ng=3 | 2u / 1.5u | 4.2956 | 4.3304 | met |
+
+The fingers looked like the best lever on the schematic with wiring estimates (1.6% at ss_cold)
+only because the wires stayed the same there. The wider ring needs 729.5 uA at f_H at ss_cold
+against 538.5 uA before, so the static and dynamic currents followed it (next notes).
+
+**OUT swung 58% of VDD at ss_cold.** With the drawn wiring (AC 5.0 fF and OUTGATE 6.8 fF, where
+the schematic had none, and ISO1, ISO2 and B1 at 3.3 to 5.5 fF against 1 fF), the 0.15 first
+isolation stage gave 0.69 V at ISO1 at 4.23 GHz and every later stage ran at a gain near one, so
+OUT swung 58% at TOP 0.08 V under VDD and 36% at 5.2 GHz, against the 90% budget. On copies of the
+extracted netlist a 0.7 times smaller second stage, buffer or output stage and a 1.5 times larger
+buffer all lost swing, and only the first stage helped: 1.33 times gave 89% and 1.67 times 98%.
+It is now 2u/1.5u, 0.21 of the wider ring stage and over the plan's 0.15, and OUT swings 95.3% at
+ss_cold and 91.9% at ss_hot at TOP 0.08 V under VDD (doc/ring_corners.md).
+
+**The wider ring ran past the static and trim ranges.** At static 63 the static DAC gave about
+589 uA at ss_cold, under the 729.5 uA that the wider ring needs at f_H. IBIAS went from 1:8 to
+1:11 of IREF and the trim legs from 1.05u to 1.42u, and the trim bench then took trim 31, the
+last code, at ss_hot (span 500.3 MHz), so the legs went to 1.53u. The larger IBIAS raised the
+servo's loop gain, and bias_stability fell to 46.1 degrees at ss_cold (0.40 V of headroom); a
+mirror gain of 2.25 in place of 2.75 gave 57.7 degrees. That circuit met every trim row at the
+five corners with static codes 14 to 50 and trim codes 10 to 27, but the tt sweep drew 2.4197 mW
+against the 2.4 mW power row, because the extra 60 uA of IBIAS flows from VDD through the
+replica. IBIAS is back at 1:8 and the replica has 32 fingers in place of 44, so each unit still
+carries about 5.7 uA at tt, and the mirror gain is back at 2.75: static_bias reads 57.2 degrees
+at ss_cold, 63.4 at tt and 64.1 at ff_hot, and the servo takes 380 uW at tt against 464 uW.
+
+**The settles at ss grew.** The wider ring takes f_H at ss_cold with TOP 0.0835 V under VDD,
+where the servo's crossover falls to 60 to 80 MHz, and the trim bench's ss runs needed their
+rerun with doubled settles. The settle study (bench/time_step.toml settle, starts and steps held
+45 ns) read 30.5 ns from the start and 23 ns after a full-scale step at ss_cold, against 17.75
+and 14.25 ns before, so the ss settles are 32.5 and 25 ns. The tt and ff starts read 7.25 and
+6.25 ns, so they are 9.25 and 8.25 ns. The ss staircase settle of 16 ns is estimated from the full
+step's time constant of about 5 ns until the CI staircases measure it (doc/stair_settle.md).
+
+**Resistor bodies sit on floating nodes.** Magic puts the bodies of the two rhigh resistors on
+nodes of their own, which signoff ties off with 1e15 ohm, so about 1.5 fF (1.2 fF of it to VSS)
+is missing from AC, ISO2, OUTGATE and OUT in the extracted netlists. Not mended: it is under a
+third of each node's wiring, and OUT keeps over 90% of its swing at the slow corners.
+
 ## Static DAC bias
 
 **The diode bias loses 17 to 21% of the static current at low headroom.** In the first circuit
