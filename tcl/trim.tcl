@@ -153,13 +153,19 @@ proc trim::report {calibration} {
         puts [format "model_fh_offset_mhz = %.3f" [expr {$high_offset / 1e6}]]
         puts [format "model_span_offset_mhz = %.3f" [expr {$span_offset / 1e6}]]
 
-        # static range on the model, whose f_H offset is printed above
-        foreach code {0 63} {
-            set frequency [lindex $highs $code]
-            if {$frequency eq ""} {
-                error "trim: the model has no answer at static $code"
-            }
-            puts [format "model_f_static%d_ghz = %.5f" $code [expr {$frequency / 1e9}]]
+        # Static range on the model, whose f_H offset is printed above. Where the top codes
+        # push TOP past the model's ring table, the highest code it answers is printed.
+        set low [lindex $highs 0]
+        if {$low eq ""} {
+            error "trim: the model has no answer at static 0"
         }
+        puts [format "model_f_static0_ghz = %.5f" [expr {$low / 1e9}]]
+        set top [lsearch -not -exact -all $highs {}]
+        if {![llength $top]} {
+            error "trim: the model has no answer at any static code"
+        }
+        set top [lindex $top end]
+        puts "model_static_top_code = $top"
+        puts [format "model_f_static_top_ghz = %.5f" [expr {[lindex $highs $top] / 1e9}]]
     }
 }

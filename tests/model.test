@@ -221,15 +221,23 @@ test calibrate-1.3 {offsets of the other sign} -body {
 test report-1.1 {static range from the model's ends, code 0 and code 63 not swapped} -body {
     stand_in 0 0
     set lines [split [string trim [with_output {trim::report [trim::calibrate]}]] \n]
-    lsearch -all -inline -regexp $lines {^model_f_static}
-} -result {{model_f_static0_ghz = 4.00000} {model_f_static63_ghz = 4.63000}}
+    lsearch -all -inline -regexp $lines {^model_(f_static|static_top)}
+} -result {{model_f_static0_ghz = 4.00000} {model_static_top_code = 63} {model_f_static_top_ghz = 4.63000}}
 
-test report-1.2 {a model with no answer at static 63 fails} -body {
+test report-1.2 {codes past the model's ring table give the highest code it answers} -body {
     stand_in 0 0
     set calibration [trim::calibrate]
-    dict set calibration highs [lreplace [dict get $calibration highs] 63 63 {}]
+    dict set calibration highs [lreplace [dict get $calibration highs] 62 63 {} {}]
+    set lines [split [string trim [with_output {trim::report $calibration}]] \n]
+    lsearch -all -inline -regexp $lines {^model_(f_static|static_top)}
+} -result {{model_f_static0_ghz = 4.00000} {model_static_top_code = 61} {model_f_static_top_ghz = 4.61000}}
+
+test report-1.3 {a model with no answer at static 0 fails} -body {
+    stand_in 0 0
+    set calibration [trim::calibrate]
+    dict set calibration highs [lreplace [dict get $calibration highs] 0 0 {}]
     with_output {trim::report $calibration}
-} -returnCodes error -result {trim: the model has no answer at static 63}
+} -returnCodes error -result {trim: the model has no answer at static 0}
 
 file delete -force $scratch [file join [temporaryDirectory] sweep.dat]
 test resample-1.1 {values between sweep points lie on the line through them} -body {

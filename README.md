@@ -19,10 +19,12 @@ over the corners, power) is doc/datasheet.md.
 ```
 
 Every analog block is a hand-written transistor netlist on the kit's devices. The static DAC
-biases its array from a servo: a 44-unit replica carries IBIAS, and an amplifier drives the
+biases its array from a servo: a 32-unit replica carries IBIAS, and an amplifier drives the
 array gate bias VBPS so that the replica's drain follows V_TOP, so each unit keeps its share
-at any headroom. The dynamic DAC's unit array is drawn (layout/dynamic_dac_array.py) and every
-bench simulates it extracted. The sub-carrier logic runs beside the transistors through
+at any headroom. The ring (layout/ring_dco.py) and the dynamic DAC's unit array
+(layout/dynamic_dac_array.py) are drawn, and every bench simulates both extracted: the array from
+signoff's netlist and the ring from the project's own extraction, which keeps the kit's device
+load at the gate (layout/own_extraction.tcl, doc/ring_extraction.md). The sub-carrier logic runs beside the transistors through
 ngspice's d_cosim, and is taken through the stock OpenROAD flow on its own. A real-number
 SystemVerilog model (model/) solves the top node from block runs at the bench's corner, and
 the trim routine picks its codes on it.
@@ -114,12 +116,13 @@ with VDD (38.0 ns at ff_hot on 1.14 V and 36.8 ns at ss_cold on 1.26 V, against 
 
 This project needs the `signoff` command (on the machine's PATH; `signoff help` describes it).
 Only its last line `SIGNOFF PASS` counts as signed off. A run that ends in `SIGNOFF OPEN` has
-everything that fails listed on signoff/pending. Two configurations run, each including its
+everything that fails listed on signoff/pending. Three configurations run, each including its
 locked limits file copied unchanged from the specification:
 
 | Configuration | Kind | Checks |
 |---|---|---|
-| signoff/odisweep.toml | models | the transistor rows at five corners with the unit array extracted, the model's agreement, the logic bench and reset test, the OpenROAD flow, and three planted faults |
+| signoff/odisweep.toml | models | the transistor rows at five corners with the ring and the unit array extracted, the model's agreement, the logic bench and reset test, the OpenROAD flow, and three planted faults |
+| signoff/ring_dco.toml | analog | DRC, LVS and extraction of the drawn ring, simulated from its own extraction, and ring_reach at four corners |
 | signoff/dynamic_dac_array.toml | analog | DRC, LVS and capacitance extraction of the drawn unit array, its DNL bench at three corners and a planted layout fault |
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy:
@@ -169,7 +172,9 @@ in CI. A machine without make needs `apt-get install make` before anything else.
 | `make ring-corners` | runs the ring bench at the five corners into doc/ring_corners.md |
 | `make crossed-corners` | runs each block's shortest bench and the model at the crossed corners into doc/crossed_corners.md (outside CI) |
 | `make time-step` | runs the time-step and settling study into doc/time_step.md (outside CI, about 70 minutes) |
-| `make layout`, `make layout-plot` | writes the unit array's GDS into build/layout, and draws doc/dynamic_dac_array.png from it |
+| `make layout`, `make layout-plot` | writes the unit array's and the ring's GDS into build/layout, and draws doc/dynamic_dac_array.png and doc/ring_dco.png from them |
+| `make extract` | writes the ring's own extraction into build/own from the current GDS (every bench target runs it first) |
+| `make ring-extraction` | runs the ring bench on the schematic, signoff's netlist, the own extraction and the slow bound, and dac_block with the array at both pre_layout settings, into doc/ring_extraction.md (outside CI) |
 | `make plot` | draws doc/sweep_tt.png from the last `make sweep` |
 
 While designing, one bench at one corner is `signoff sim signoff/odisweep.toml BENCH --corner tt`
@@ -181,7 +186,7 @@ without rows: ring, static_step, dac_block, dds_block, model_tables).
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: reference_mirror, static_dac with its servo, dynamic_dac (parent) with dynamic_dac_array, test_mux, ring_dco, and the top level odisweep |
-| layout/ | the KLayout script that draws the unit array from the kit's PCells, and its plot script |
+| layout/ | the KLayout scripts that draw the unit array and the ring from the kit's PCells, the bare devices that the own extraction measures, the own extraction (own_extraction.tcl with layout/magic.toml, the configuration that gives Magic's netlist), and the plot script |
 | rtl/ | subcarrier_dds.sv, its d_cosim wrapper and rtl.mk (Icarus builds of the logic, the model and the logic benches) |
 | model/ | the real-number model of the top node, its query program and the triangle bench of `make spectra` |
 | flow/ | the OpenROAD flow script, its configuration and constraints for the DDS |
