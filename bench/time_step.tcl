@@ -2,10 +2,10 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
 
 # V_TOP at f_H with the drawn ring, from the trim bench
-set volts {tt 0.961 ss_cold 1.057 ss_hot 1.052 ff_cold 0.880 ff_hot 0.848}
+set volts {tt 0.963 ss_cold 1.056 ss_hot 1.052 ff_cold 0.881 ff_hot 0.849}
 
 # Static codes at f_H with the drawn ring, from the trim bench
-set codes {tt 30 ss_cold 50 ss_hot 44 ff_cold 19 ff_hot 14}
+set codes {tt 28 ss_cold 47 ss_hot 42 ff_cold 17 ff_hot 12}
 
 set options {base "reltol=1e-4" reltol3 "reltol=1e-3" klu "reltol=1e-4 klu"}
 

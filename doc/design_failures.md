@@ -386,6 +386,12 @@ rerun with doubled settles. The settle study (bench/time_step.toml settle, start
 and 14.25 ns before, so the ss settles are 32.5 and 25 ns. The tt and ff starts read 7.25 and
 6.25 ns, so they are 9.25 and 8.25 ns. The ss staircase settle of 16 ns is estimated from the full
 step's time constant of about 5 ns until the CI staircases measure it (doc/stair_settle.md).
+These figures are from the circuit with IBIAS at 1:11. On the final circuit (the 32-unit
+replica) the same study read 22.5 and 19.25 ns at ss_hot, 6.75 and 6 ns at tt and at most 6.25
+and 6 ns at ff, all inside the settles above. Its ss_cold run used static 50, which the final
+static current pushes well past f_H, and counted too few edges, so ss_cold was not measured again
+on the final circuit; its loop time constant there is 5.74 ns against 5.68 ns before.
+doc/time_step.md, whose time-step sections come from the schematic ring, was not regenerated.
 
 **Resistor bodies sit on floating nodes.** Magic puts the bodies of the two rhigh resistors on
 nodes of their own, which signoff ties off with 1e15 ohm, so about 1.5 fF (1.2 fF of it to VSS)
