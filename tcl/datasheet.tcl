@@ -19,6 +19,11 @@ namespace eval datasheet {
         logic      "RTL and model"
         flow       "OpenROAD flow"
     }
+
+    # bench conditions that a row's own words leave out (the ramp is circuit::sources')
+    variable conditions {
+        startup "VDD ramped from 0 V in 10 ns, with IREF, the test pin and the static and trim bits rising with it"
+    }
 }
 
 proc datasheet::read_file {path} {
@@ -123,6 +128,7 @@ proc datasheet::limit_text {row} {
 
 # What a row judges: its own words, or for a row held at tt alone its every-corner twin's
 proc datasheet::what {row rows} {
+    variable conditions
     set name [dict get $row name]
     set what [dict get $row about]
     if {$what eq "" && [regexp {^(.*)_tt$} $name -> base]} {
@@ -137,6 +143,9 @@ proc datasheet::what {row rows} {
     }
     if {$what eq ""} {
         error "datasheet: the row $name says nothing about what it judges"
+    }
+    if {[dict exists $conditions $name]} {
+        append what ", [dict get $conditions $name]"
     }
     if {[dict get $row stretch]} {
         append what " (stretch, gates nothing)"

@@ -47,6 +47,11 @@ test results-1.3 {a row held at tt alone borrows its twin's words} -body {
     lindex [line [table values.csv] top_tt] 1
 } -result {Highest step \| average, at tt alone}
 
+test results-1.5 {the start-up row names the supply ramp of its bench} -body {
+    set row [dict create name startup about "From the supply at 90%" stretch 0]
+    datasheet::what $row [list $row]
+} -result {From the supply at 90%, VDD ramped from 0 V in 10 ns, with IREF, the test pin and the static and trim bits rising with it}
+
 test values-1.1 {a garbled value line fails} -body {
     datasheet::values [file join $cases garbled.csv]
 } -returnCodes error -match glob -result {*not a value*}
