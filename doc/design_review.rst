@@ -327,3 +327,9 @@ belong to the drawn ring and R26 to the array's next drawing step, and neither i
      - blocks landing
      - The sweep sweeps at confirmed codes.
      - sweep rows and f_top_vs_trim_mhz at every corner.
+   * - F11
+     - The datasheet and README kept the figures of the schematic ring after the ring was
+       drawn and widened.
+     - documents
+     - Both regenerated from the clean-clone CI run of 37f2830, which they name.
+     - doc/datasheet.md and the README's Results.

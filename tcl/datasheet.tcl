@@ -16,6 +16,7 @@ namespace eval datasheet {
         dnl        "transistors"
         static_bias "transistors"
         array      "extracted array"
+        ring       "extracted ring"
         logic      "RTL and model"
         flow       "OpenROAD flow"
     }
@@ -267,11 +268,20 @@ proc datasheet::trims {folder} {
 proc datasheet::document {template folder run} {
     variable here
     set root [file dirname $here]
-    set rows [concat [limits [file join $root signoff odisweep.limits.toml]] \
-            [limits [file join $root signoff dynamic_dac_array.limits.toml]]]
-    set values [values [file join $folder odisweep spec values.csv]]
-    dict for {row pairs} [values [file join $folder dynamic_dac_array spec values.csv]] {
-        dict set values $row $pairs
+    # every locked limits file, and the values of each configuration that runs; a block
+    # without a configuration yet shows its rows as not measured
+    set rows {}
+    set values [dict create]
+    set paths [lsort [glob -directory [file join $root signoff] *.limits.toml]]
+    set main [file join $root signoff odisweep.limits.toml]
+    foreach path [concat [list $main] [lsearch -all -inline -exact -not $paths $main]] {
+        set name [string map {.limits.toml {}} [file tail $path]]
+        lappend rows {*}[limits $path]
+        if {[file isfile [file join $root signoff $name.toml]]} {
+            dict for {row pairs} [values [file join $folder $name spec values.csv]] {
+                dict set values $row $pairs
+            }
+        }
     }
     set flowLog [file join $folder odisweep spec flow tt command.log]
     set flow [figures $flowLog]

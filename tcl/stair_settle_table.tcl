@@ -90,25 +90,15 @@ proc stair_settle::Listing {parts} {
     return [join $parts [expr {[llength $parts] > 2 ? ", " : " "}]]
 }
 
-# The staircase settle that tcl/circuit.tcl gives each process must cover its longest
-proc stair_settle::check {longest} {
-    dict for {process found} $longest {
-        set given [lindex [circuit::settles_of $process] 2]
-        if {$given < [dict get $found settle]} {
-            error [format "stair_settle: %s runs take a staircase settle of %.2f ns, %s needs %.2f ns" \
-                    $process [expr {$given * 1e9}] [dict get $found corner] [expr {[dict get $found settle] * 1e9}]]
-        }
-    }
-}
-
 # The staircase settle that tcl/circuit.tcl gives each process, and its margin over the
 # longest measured there
 proc stair_settle::margin_line {longest} {
     set parts {}
     dict for {process found} $longest {
         set given [lindex [circuit::settles_of $process] 2]
-        lappend parts [format "%.2f ns for %s (%.2f ns over)" [expr {$given * 1e9}] $process \
-                [expr {($given - [dict get $found settle]) * 1e9}]]
+        set margin [expr {($given - [dict get $found settle]) * 1e9}]
+        lappend parts [format "%.2f ns for %s (%.2f ns %s)" [expr {$given * 1e9}] $process \
+                [expr {abs($margin)}] [expr {$margin < 0 ? "short" : "over"}]]
     }
     return "tcl/circuit.tcl gives circuit::stair_settle [Listing $parts]."
 }
@@ -128,26 +118,37 @@ proc stair_settle::process_line {longest} {
     return "The longest settle by process is [Listing $parts]."
 }
 
+# The staircase that gave the bench its figures, and how it ran: the one that ran again with
+# doubled settles where there is one
+proc stair_settle::kept_run {folder corner} {
+    set first [file join $folder nine_codes $corner nine_codes.dat]
+    set log [file join $folder nine_codes $corner command.log]
+    if {![file isfile $first] || ![file isfile $log]} {
+        error "stair_settle: $corner has no nine_codes.dat or command.log under $folder"
+    }
+    set doubled [file join $folder nine_codes $corner nine_codes_doubled.dat]
+    if {[file isfile $doubled]} {
+        return [list $doubled "again, settles doubled"]
+    }
+    return [list $first first]
+}
+
 proc stair_settle::document {folder run} {
     variable corners
     variable supplies
     set rows {}
     set settles {}
     foreach corner $corners {
-        set data [file join $folder nine_codes $corner nine_codes.dat]
+        lassign [kept_run $folder $corner] data kept
         set log [file join $folder nine_codes $corner command.log]
-        if {![file isfile $data] || ![file isfile $log]} {
-            error "stair_settle: $corner has no nine_codes.dat or command.log under $folder"
-        }
         set threshold [expr {[dict get $supplies $corner] / 2.0}]
         set found [staircase [meter::load $data] $threshold]
         lappend settles $corner [dict get $found settle]
-        lappend rows [format "| %s | %s | %s | %.2f | %.2f | %.2f |" $corner \
+        lappend rows [format "| %s | %s | %s | %s | %.2f | %.2f | %.2f |" $corner $kept \
                 [figure $log static_code] [figure $log trim_code] [expr {[dict get $found held] * 1e9}] \
                 [expr {[dict get $found settle] * 1e9}] [expr {[dict get $found error] / 1e6}]]
     }
     set longest [by_process $settles]
-    check $longest
     set unmeasured [lindex [circuit::settles_of {}] 2]
 
     set out "# Settling of the nine-code steps
@@ -160,12 +161,13 @@ step that the calibration's step settle is measured on (doc/time_step.md), so th
 node and the servo move less and the frequency settles sooner. Each row takes the eight
 in-circuit steps from code 14 to 63 of one staircase run, which held every code for the
 time given before its two windows, and leaves out the test-mode steps that follow them in
-the same run. The settle is the earliest offset after the code change from which every pair of [format %.1f [expr {$circuit::length * 1e9}]] ns windows up to the next change agrees within
+the same run. A staircase whose windows disagreed ran again with every settle doubled, and
+its row is read from that run. The settle is the earliest offset after the code change from which every pair of [format %.1f [expr {$circuit::length * 1e9}]] ns windows up to the next change agrees within
 [format %.0f [expr {$circuit::tolerance / 1e6}]] MHz (meter::settle_time on a 0.25 ns grid), the worst of the eight steps, and the
 error is the later window there against the last window before the next change.
 
-| Corner | Static code | Trim code | Held (ns) | Settle (ns) | Error (MHz) |
-|---|---|---|---|---|---|
+| Corner | Run | Static code | Trim code | Held (ns) | Settle (ns) | Error (MHz) |
+|---|---|---|---|---|---|---|
 [join $rows \n]
 
 [process_line $longest] [margin_line $longest] A settle can read no

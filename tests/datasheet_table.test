@@ -52,6 +52,12 @@ test results-1.5 {the start-up row names the supply ramp of its bench} -body {
     datasheet::what $row [list $row]
 } -result {From the supply at 90%, VDD ramped from 0 V in 10 ns, with IREF, the test pin and the static and trim bits rising with it}
 
+test results-1.6 {a row with no value at any corner is not measured} -body {
+    set rows [datasheet::limits [file join $::cases limits.toml]]
+    set values [dict create top {{tt 4.2459}} bottom {{tt 3.7473}}]
+    lrange [line [datasheet::results $rows $values] top_tt] 4 end
+} -result {{} {} {} {} {} {not measured}}
+
 test values-1.1 {a garbled value line fails} -body {
     datasheet::values [file join $cases garbled.csv]
 } -returnCodes error -match glob -result {*not a value*}

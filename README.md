@@ -31,86 +31,82 @@ the trim routine picks its codes on it.
 
 ## Results
 
-Figures from the clean-clone `bash .ci/run` of commit 114c90c (its `make test`, both
-`signoff run`s), on a machine without gnuplot before the run and with an empty HOME. The
-static DAC, reference mirror, test mux and ring are schematics with estimated wire loads, and
-the dynamic DAC's unit array is extracted (capacitance only) in every bench. Limits are the
-specification's. doc/datasheet.md gives every row with its least, tt and greatest value,
-generated from the same run. Later commits change documents, the generators of the staircase
-settle and crossed-corner tables with a test, a comment in tcl/circuit.tcl and
-signoff/pending, and `make unit` passed on a clean clone of the last of them.
+Figures from the clean-clone `bash .ci/run` of commit 37f2830 (its `make test` and all three
+`signoff run`s), with an empty HOME. In every bench the ring is simulated from the project's
+own extraction of its layout and the dynamic DAC's unit array from signoff's extraction
+(capacitance only), and the static DAC, the reference mirror and the test mux are schematics
+with estimated wire loads. Limits are the specification's. doc/datasheet.md gives every row
+with its least, tt and greatest value, generated from the same run, as are
+doc/stair_settle.md, doc/sweep_tt.png and the two plots of the datasheet. The commit after it
+changes documents, their generators with their tests, and signoff/pending alone.
 
-Both configurations ended in SIGNOFF PASS: every row of signoff/odisweep.toml at every
-corner, its three planted faults caught, and DRC, LVS, extraction, array_dnl and the layout
-fault of signoff/dynamic_dac_array.toml. CI took 45.8 minutes. signoff/pending holds one item,
-the drawn ring (ring_dco), whose configuration does not exist yet.
+All three configurations ended in SIGNOFF PASS: every row of signoff/odisweep.toml at every
+corner and its three planted faults, DRC, LVS, extraction and ring_reach (on the ring's own
+extraction) in signoff/ring_dco.toml, and DRC, LVS, extraction, array_dnl and the layout fault
+of signoff/dynamic_dac_array.toml. CI took 64.5 minutes, over the plan's 60 (CPU time below).
+signoff/pending holds the drawn static DAC, reference mirror and test mux, whose
+configurations do not exist yet, and two budgets of the plan that this run missed.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| fh_reach, f_H error after trim | at most 20 MHz | 3.35 | 11.59 (ff_cold) | met at every corner |
-| span after trim | 475 to 525 MHz | 498.6 | 494.7 (ff_hot) to 503.1 (ss_cold) | met at every corner |
-| span error (stretch) | at most 10 MHz | 1.36 | 5.26 (ff_hot) | met at every corner |
-| INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.113 worst | | met |
-| DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.113 worst | | met |
-| linearity, nine codes | at most 15 MHz | 1.63 | 2.75 (ss_hot) | met at every corner |
-| test mode, nine codes, TEST_EN raised while the ring runs | at most 2% | 0.148 | 0.330 (ss_hot) | met at every corner |
-| model agreement, nine codes | at most 15 MHz | 1.95 | 2.42 (ff_cold) | met at every corner |
-| sweep f_top | at most 4.275 GHz | 4.2465 | 4.2615 (ff_cold) | met at every corner |
-| sweep f_bottom | at least 3.70 GHz | 3.7480 | 3.7442 (ss_hot) | met at every corner |
-| sweep slope step (monotonic) | at least 0 MHz | 116.1 | 115.0 (ss_hot) | met at every corner |
-| power, tt, modulating | at most 2.4 mW | 2.002 | | met |
-| start-up, reference rising with VDD | at most 50 ns | 18.7 | 32.5 (ss_cold) | met at every corner |
-| bias_stability, worst of the main stage and the follower, 0.08 to 0.50 V | at least 45 degrees | 54.7 | 53.3 (ss_cold) | met at every corner |
+| fh_reach, f_H error after trim | at most 20 MHz | 8.87 | 9.97 (ff_hot) | met at every corner |
+| span after trim | 475 to 525 MHz | 503.0 | 497.1 (ff_cold) to 503.0 (tt) | met at every corner |
+| span error (stretch) | at most 10 MHz | 3.05 | 3.05 (tt) | met at every corner |
+| INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.087 worst | | met |
+| DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.089 worst | | met |
+| linearity, nine codes | at most 15 MHz | 1.72 | 6.06 (ss_hot) | met at every corner |
+| test mode, nine codes, TEST_EN raised while the ring runs | at most 2% | 0.269 | 1.119 (ss_hot) | met at every corner |
+| model agreement, nine codes | at most 15 MHz | 2.89 | 3.94 (ss_hot) | met at every corner |
+| sweep f_top | at most 4.275 GHz | 4.2588 | 4.2598 (ff_hot) | met at every corner |
+| sweep f_bottom | at least 3.70 GHz | 3.7559 | 3.7528 (ss_hot) | met at every corner |
+| sweep slope step (monotonic) | at least 0 MHz | 117.1 | 107.5 (ss_hot) | met at every corner |
+| power, tt, modulating | at most 2.4 mW | 2.341 | | met |
+| start-up, VDD ramped from 0 V in 10 ns with IREF and the static and trim bits rising with it | at most 50 ns | 19.8 | 33.1 (ss_cold) | met at every corner |
+| bias_stability, worst of the main stage and the follower, 0.08 to 0.50 V | at least 45 degrees | 63.4 | 57.2 (ss_cold) | met at every corner |
+| ring_reach, drawn ring, TOP 0.08 V under VDD | at least 4.25 GHz | 6.14 | 4.2956 (ss_cold) | met at tt, ss_cold, ss_hot and ff_hot |
 | logic bench, failed checks | 0 | 0 | | met |
 | logic reset, unknown outputs | 0 | 0 | | met |
 | flow, route violations | 0 | 0 | | met |
 | slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.295 (slow), 0.107 (fast) | | met |
-| array_dnl, extracted array alone, 20 samples at tt | at most 0.5 LSB | 0.113 worst | | met |
+| array_dnl, extracted array alone, 20 samples at tt | at most 0.5 LSB | 0.089 worst | | met |
 
 The trim at each corner, from the same run (trim bench):
 
 | Corner | Static code | Trim code | f_H (GHz) | Span (MHz) | I_TOP (uA) | V_TOP (V) | Confirming runs | Model f_H offset (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30 | 18 | 4.2467 | 498.6 | 492.6 | 0.938 | 1 | 2.1 |
-| ss_cold | 50 | 27 | 4.2490 | 503.1 | 538.5 | 1.033 | 1 | -0.8 |
-| ss_hot | 43 | 26 | 4.2469 | 502.9 | 523.2 | 1.024 | 1 | 1.1 |
-| ff_cold | 19 | 12 | 4.2616 | 502.7 | 468.3 | 0.860 | 1 | -1.5 |
-| ff_hot | 13 | 10 | 4.2570 | 494.7 | 437.8 | 0.824 | 1 | 1.4 |
+| tt | 28 | 17 | 4.2589 | 503.0 | 672.9 | 0.963 | 1 | 3.2 |
+| ss_cold | 47 | 26 | 4.2514 | 497.1 | 728.7 | 1.056 | 1 | 0.8 |
+| ss_hot | 42 | 28 | 4.2512 | 499.3 | 711.1 | 1.052 | 1 | 3.5 |
+| ff_cold | 17 | 11 | 4.2571 | 497.1 | 638.0 | 0.881 | 1 | 0.4 |
+| ff_hot | 12 | 10 | 4.2600 | 498.9 | 601.0 | 0.849 | 1 | 0.5 |
 
-The spread of I_TOP at f_H is 1.23 (ss_cold against ff_hot), inside the 1.6 budget, and the
-static code lies within 4 to 59 at every corner. The sweep bench ran the same confirmation
-before its triangle and kept the same codes at every corner, each with one confirming run.
-Its final code-0 step lies within 0.85 MHz of that confirmed f_H at every corner
-(f_top_vs_trim_mhz, 3 MHz in the plan). The nine-code bench ran at the model's codes, which
-are these at every corner in this run.
+The spread of I_TOP at f_H is 1.21 (ss_cold against ff_hot), inside the 1.6 budget, and the
+static code lies within 12 to 47. On the model, static 0 runs 3.07 GHz (ss_cold) to 3.89 GHz
+(ff_hot) and static 63 reaches 4.56 GHz at ss_cold; at ss_hot the model answers up to
+static 60, 4.54 GHz. The sweep bench ran the same confirmation before its triangle and kept
+the same codes at every corner, each with one confirming run. Its final code-0 step lies
+within 0.25 MHz of that confirmed f_H at tt and ff, but 6.81 MHz (ss_cold) and 4.40 MHz
+(ss_hot) under it, past the plan's 3 MHz (f_top_vs_trim_mhz). The nine-code bench ran at the
+model's codes, which are these at every corner in this run.
 
-The test pin in the running circuit carries the in-circuit current within 0.148% at tt and
-0.330% at worst (ss_hot), against 0.095% and 0.188% for the DC deck beside it. A scratch copy
-with TEST_EN tied low at the mux read 100.0001% at tt and failed the row
-(doc/design_failures.md). With the reference and the test-pin source rising with VDD, the
-sweep's start-up is 14.2 to 32.5 ns, and the reset is released at 62.5 ns, 21 ns after the
-slowest corner has settled. The sweep's power is 2.002 mW at tt on the transistors, and
-2.160 mW with the OpenROAD flow's 0.158 mW estimate for the DDS added (an estimate, not the
-power row).
+The test pin in the running circuit carries the in-circuit current within 0.269% at tt and
+1.119% at worst (ss_hot), against 0.229% and 1.004% for the DC deck beside it. With VDD
+ramped from 0 V in 10 ns and the reference, the test-pin source and the static and trim bits
+rising with it, the sweep's start-up is 15.5 ns (ff_hot) to 33.1 ns (ss_cold), and the reset
+is released at 62.5 ns, 20 ns after the slowest corner has settled. The sweep's power is
+2.341 mW at tt on the transistors, and 2.499 mW with the OpenROAD flow's 0.158 mW estimate for
+the DDS added (an estimate, not the power row), which is over 2.4 mW.
 
-The real-number model answered the nine codes at tt in 0.070 s of wall time, against 1607 s
-for the nine-code staircase's ngspice run in the same CI run (model_speed_ratio 23,058 at tt,
-from 19,608 to 34,600 over the corners; both are wall times on a loaded machine).
+The real-number model answered the nine codes at tt in 0.074 s of wall time, against 1206 s
+for the nine-code staircase's ngspice run in the same CI run (model_speed_ratio 16,207 at tt,
+up to 40,757 at ff_hot; at ss, where the staircase ran twice, 57,592 and 63,515). Both are
+wall times on a loaded machine.
 
-The M = 2048 spectra (`make spectra`, model at tt) show a carrier 498.75 MHz wide at -10 dB
-around 3.998 GHz, and a code whose third harmonic lies 19.0 dB under its fundamental, as a
-sampled triangle's does. The OpenROAD flow (`make flow`) places and routes 182 standard cells
-(2,700 um2 of cells) and estimates 0.16 mW for the DDS at the typical Liberty corner and
-40 MHz with the tool's default activity.
-
-The crossed corners (ff on the low supply, ss on the high supply, tt with both passive
-corners, and ss and ff with the opposite passives) are run outside CI by
-`make crossed-corners` and recorded in doc/crossed_corners.md, last run on the code of
-commit 114c90c (schematic, the array extracted): every block works at every crossing and no
-limit is missed there. Besides the compliance and the servo's time constant, which miss their
-budgets at the locked corners too, two budgets are missed there: the static current spread at
-ff_hot on either supply (3.3 and 3.4% against 3%), and VBN settling with the reference rising
-with VDD (38.0 ns at ff_hot on 1.14 V and 36.8 ns at ss_cold on 1.26 V, against 35 ns).
+The OpenROAD flow bench of the same run places and routes 182 standard cells (2,700 um2 of
+cells) and estimates 0.158 mW for the DDS at the typical Liberty corner and 40 MHz with the
+tool's default activity. The M = 2048 spectra (`make spectra`) and the crossed corners
+(`make crossed-corners`, doc/crossed_corners.md, last run on the schematic ring of 114c90c)
+have not been run on this circuit.
 
 ## Sign-off
 
@@ -147,13 +143,12 @@ make test
 `make sweep` builds the logic, draws the unit array, builds the model at tt, confirms the
 model's trim with one or two whole-circuit runs and runs the whole circuit at the confirmed
 trim through one M = 8192 triangle, then prints the step frequencies, the slopes, the power
-and the start-up. In a clean clone with an empty HOME it took 21 minutes on this machine beside
-a few other runs and printed the tt figures of the CI run below; in CI, where it shared the
-cores with every other bench, it took 36 to 40 minutes a corner (table under CPU time).
+and the start-up. In CI, where it shared the cores with every other bench, the sweep bench
+took 26 to 30 minutes a corner (table under CPU time).
 
-`make test` is what CI runs: the unit tests, then both sign-off configurations with their
-planted faults. It took 45.8 minutes and 338 CPU-minutes in CI on 8 cores (table under CPU
-time), and on 2 cores it would take about 170 minutes.
+`make test` is what CI runs: the unit tests, then the three sign-off configurations with their
+planted faults. It took 64.5 minutes and 326 CPU-minutes in CI on 8 cores (table under CPU
+time), and on 2 cores it would take about 165 minutes.
 
 Both first run `make packages`, which installs the Debian packages of the tests and benches
 (tcl, tcllib, make, time, patch and gnuplot-nox) when any is missing, and does nothing when
@@ -225,12 +220,14 @@ the later window with the dynamic DAC's in-circuit current of the normal step at
 code. A DC deck of the reference, the dynamic DAC and the mux is printed beside it as a
 cross-check (test_error_dc_pct) and judges nothing.
 
-Every deck that holds the ring runs trap with a 3 ps maximum step and reltol 1e-4, within
-2 MHz of a run at a quarter of the step (doc/time_step.md). A counted step waits a settle
-and then counts two 3.8 ns windows of OUT back to back, and it fails when the two differ by
-more than 1 MHz. The settles are 2 ns over the longest measured at the corners of the run's
-process (doc/time_step.md, doc/stair_settle.md), and a process measured at none of them takes
-the longest of each. A run whose windows disagree is run once more with every settle doubled
+Every deck that holds the ring runs trap with a 3 ps maximum step and reltol 1e-4. On the
+schematic ring that step read within 2 MHz of a run at a quarter of it (doc/time_step.md), and
+the study has not been repeated on the drawn ring. A counted step waits a settle and then
+counts two 3.8 ns windows of OUT back to back, and it fails when the two differ by more than
+1 MHz. The settles are 2 ns over the longest measured at the corners of the run's process
+(doc/time_step.md, doc/stair_settle.md), but for the ss staircase settle of 16 ns, which is
+1.5 ns short of the 17.5 ns that the CI run measured at ss_cold. A process measured at none
+of them takes the longest of each. A run whose windows disagree is run once more with every settle doubled
 before the bench fails. Currents that the DNL compares come from DC sweeps, and the dnl
 bench's V_TOP from a ring run at a 10 ps step, because only frequencies need the converged
 step.
@@ -257,33 +254,31 @@ Liberty corners, and times the routed block at each corner alone with a 5% derat
 ## CPU time
 
 Every ngspice run uses one thread. The figures are from the clean-clone `bash .ci/run` of
-commit 114c90c on this machine's 8 cores, where signoff starts every run of the models
-configuration at once, the array configuration runs beside it, and the faults follow.
+commit 37f2830 on this machine's 8 cores, where signoff starts every run of the models
+configuration at once, the array and ring configurations run beside it, and the faults follow.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| whole CI (`make test` under /usr/bin/time) | 45.8 min (2750 s) | 338 CPU-minutes (20,163 s user, 144 s system) |
-| signoff run of signoff/odisweep.toml, spec check | 39.6 min | |
-| its fault check, three faults (eleven runs) | 5.7 min | |
-| signoff run of signoff/dynamic_dac_array.toml, spec check (beside the main run) | 7.5 min | |
-| sweep bench, each corner, its confirming run included | 36 to 40 min | |
-| its confirming run, each corner | 6.2 to 9.9 min | |
-| nine-code bench, each corner (niced) | 35 to 40 min | its staircase 26 to 31 CPU-minutes (ngspice's own count) |
-| trim bench, each corner | 9.1 to 12.3 min | |
-| dnl bench, all 20 samples at tt (niced) | about 21 min | |
-| static bias bench, each corner | 5.5 to 6.5 min | |
-| logic and flow benches (niced) | 13.2 and 13.4 min | |
+| whole CI (`make test` under /usr/bin/time) | 64.5 min (3872 s) | 326 CPU-minutes (19,444 s user, 120 s system) |
+| signoff run of signoff/odisweep.toml, spec check | 57.3 min | |
+| its fault check, three faults | 6.4 min | |
+| signoff run of signoff/dynamic_dac_array.toml, spec check (beside the main run) | 6.3 min | |
+| signoff run of signoff/ring_dco.toml, spec check (beside the main run) | 1.2 min | |
+| sweep bench, each corner, its confirming run included | 26 to 30 min | |
+| its confirming run, each corner | 4.2 to 7.6 min | |
+| nine-code bench at tt and ff (niced) | 27.6 to 28.8 min | |
+| nine-code bench at ss (niced), its staircase run twice | 57.3 min | |
+| trim bench, each corner | 7.4 to 10.6 min | |
+| dnl bench, all 20 samples at tt (niced) | about 17.6 min | |
+| static bias bench, each corner | 5.1 to 5.9 min | |
+| logic and flow benches (niced) | 15.6 and 16.2 min | |
 
 The wall times of the benches are from their run folders' file times, and the confirming
-run's from the sweep bench's own trim_wall_s, with every run sharing the cores. CPU time
-depends on that sharing: the nine-code staircase at tt took 26.4 CPU-minutes in CI, and its
-tt run of the same length took 9.4 CPU-minutes on an idle core, of which 2.6 were its
-test-mode steps (doc/design_failures.md). The sweep's confirming run cost 1.6 minutes at tt
-and 3.6 minutes at ff_cold (two runs) in single-corner runs beside a few others. The CI run before this one (commit
-aa5ca9e) took 68.5 minutes and 502 CPU-minutes on 8 cores with less work, so the CI time
-varies with the machine by more than the work does. CI is bound by its total CPU time and
-needs 8 cores: on 2 cores this run's 338 CPU-minutes would take about 170 minutes, past the
-120 minutes that CI is given.
+run's from the sweep bench's own trim_wall_s, with every run sharing the cores. The ss
+nine-code staircases ran again with every settle doubled (doc/stair_settle.md), and that
+second staircase, about 26 minutes, is what puts CI past the plan's 60 minutes. CI is bound by
+its total CPU time and needs 8 cores: on 2 cores this run's 326 CPU-minutes would take about
+165 minutes, past the 120 minutes that CI is given.
 
 ## Notes for users
 
@@ -291,21 +286,19 @@ needs 8 cores: on 2 cores this run's 338 CPU-minutes would take about 170 minute
   be released away from a clock edge.
 - static_dac has a VSS port beyond the plan's port list, because each bit's gate switch is a
   transmission gate with a local inverter.
-- Two budgets of the static bias servo are open, and neither is a row of the specification.
-  Its closed-loop time constant is 2.9 to 5.4 ns against 1.5 ns, and after a full-scale
-  dynamic code step TOP is 0.134% (ss_cold) and 0.119% (ss_hot) off at 5 ns against 0.1%
-  (`signoff sim signoff/odisweep.toml static_bias` and `static_step` at every corner,
-  schematic, table in doc/design_failures.md). Every calibration and nine-code step waits for
-  it and proves its settling with two windows.
+- The static bias servo's closed-loop time constant is 3.9 to 5.7 ns against the plan's
+  1.5 ns, which is not a row of the specification (static_bias bench of the CI run,
+  schematic). Every calibration and nine-code step waits for it and proves its settling with
+  two windows. Its response after a full-scale code step (`static_step`) has not been run on
+  this circuit.
 - The static current holds within its 3% budget from 0.08 to 0.50 V of headroom at every
-  corner but ff_hot, where it droops 3.55% at 0.08 V (static_bias, schematic). The ring
-  runs with about 0.44 V of headroom there, so no row reaches that point.
+  corner but ff_hot, where it drifts 4.98% (static_bias, schematic). The ring runs with 0.41 V
+  of headroom or more there, so no row reaches that point.
 - IREF must not be left open while VDD is up. The reference mirror's start-up path then holds
-  the input at its threshold, about 10 to 14 uA, instead of letting it fall to zero.
-- The dynamic DAC's compliance is 0.284 V (ss_cold) and 0.335 V (tt), and 0.405 V at ff_hot
-  against the 0.35 V budget (bench/blocks/dac_block.sp with the extracted array, table in
-  doc/dynamic_dac_array.md). In the circuit its output sits near V_TOP, so no row depends on
-  it. A unit with a lower knee is the fix.
-- The references, the servo and the DAC dump take more than their 0.5 mW share of the 1.9 mW
-  power target (estimate from the block benches in doc/design_failures.md). The power row
-  (2.4 mW) is met; the datasheet gives the split measured in the sweep.
+  the input near its threshold instead of letting it fall to zero.
+- The dynamic DAC's compliance against its 0.35 V budget has not been measured on this circuit
+  (bench/blocks/dac_block.sp is outside CI). In the circuit its output stays at or above
+  0.770 V (ff_hot, nine-code bench), so no row depends on it.
+- The ring core takes 0.744 mW against its 0.6 mW share of the plan's 1.9 mW power target, and
+  the rest on VDD 1.534 mW against 1.3 mW (sweep at tt). The power row (2.4 mW) is met on the
+  transistors at 2.341 mW, and the datasheet gives the split.
