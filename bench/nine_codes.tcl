@@ -33,11 +33,11 @@ set modelled [model::frequencies $tables \
         [lmap code $codes {list $static $code $trim}]]
 set modelSeconds [expr {([clock microseconds] - $start) / 1e6}]
 set circuitSeconds 0.0
-set circuitCpu 0.0
+set circuitAnalysis 0.0
 foreach name {nine_codes nine_codes_doubled} {
     if {[dict exists $circuit::seconds $name]} {
         set circuitSeconds [expr {$circuitSeconds + [dict get $circuit::seconds $name]}]
-        set circuitCpu [expr {$circuitCpu + [dict get $circuit::cpu_seconds $name]}]
+        set circuitAnalysis [expr {$circuitAnalysis + [dict get $circuit::analysis_seconds $name]}]
     }
 }
 
@@ -87,6 +87,6 @@ puts [format "test_error_dc_pct = %.4f" [expr {[dict get $dcErrors worst] * 100}
 puts [format "v_out_min_v = %.4f" $lowest]
 puts [format "model_error_mhz = %.3f" [expr {$modelError / 1e6}]]
 puts [format "staircase_wall_s = %.1f" $circuitSeconds]
-puts [format "staircase_cpu_s = %.1f" $circuitCpu]
+puts [format "staircase_analysis_s = %.1f" $circuitAnalysis]
 puts [format "model_wall_s = %.3f" $modelSeconds]
 puts [format "model_speed_ratio = %.0f" [expr {$circuitSeconds / $modelSeconds}]]

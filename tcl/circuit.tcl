@@ -7,7 +7,7 @@ namespace eval circuit {
     variable root [file dirname $here]
     variable runs 0
     variable seconds [dict create]
-    variable cpu_seconds [dict create]
+    variable analysis_seconds [dict create]
 
     # Time step of every deck that holds the ring (doc/time_step.md)
     variable method trap
@@ -26,13 +26,12 @@ namespace eval circuit {
     # process's corners (doc/time_step.md, doc/stair_settle.md), and they must be measured
     # again whenever the bias or the top node changes. The servo is slowest in ss silicon,
     # where the drawn ring takes f_H with about 0.08 V of headroom and the loop's crossover
-    # falls to 60 to 80 MHz. The ss staircase settle is estimated from the full step's time
-    # constant until the staircases of a CI run measure it.
+    # falls to 60 to 80 MHz.
     # A process measured at none of these corners, or a run with no process given, takes
     # the longest of each settle.
     variable settles {
         tt {9.25e-9 8e-9 6.5e-9}
-        ss {32.5e-9 25e-9 16e-9}
+        ss {32.5e-9 25e-9 19.5e-9}
         ff {8.25e-9 8e-9 6.5e-9}
     }
     variable length 3.8e-9
@@ -314,7 +313,7 @@ proc circuit::ring_run {name static trim plan {maxStep {}}} {
 }
 
 proc circuit::Ring_run {name static trim plan maxStep} {
-    variable cpu_seconds
+    variable analysis_seconds
     set vdd [setting VDD]
     set schedule {}
     set time 0.0
@@ -337,12 +336,12 @@ proc circuit::Ring_run {name static trim plan maxStep} {
     append body ".endc\n"
     deck $name "$name: static $static, trim $trim, codes [lmap step $plan {lindex $step 0}]" $body
 
-    # ngspice's own CPU time of the transient, which the load on the machine leaves alone
+    # ngspice's own analysis time of the transient, an elapsed time and not the process's CPU
     set log [run $name]
-    if {![regexp -line {^Transient analysis time = (\S+)} $log -> cpu]} {
+    if {![regexp -line {^Transient analysis time = (\S+)} $log -> seconds]} {
         error "circuit: $name logged no transient analysis time"
     }
-    dict set cpu_seconds $name $cpu
+    dict set analysis_seconds $name $seconds
 
     return [measure_steps $name [meter::load $data] $plan [expr {$vdd / 2.0}]]
 }

@@ -90,15 +90,25 @@ proc stair_settle::Listing {parts} {
     return [join $parts [expr {[llength $parts] > 2 ? ", " : " "}]]
 }
 
+# The staircase settle that tcl/circuit.tcl gives each process must cover its longest
+proc stair_settle::check {longest} {
+    dict for {process found} $longest {
+        set given [lindex [circuit::settles_of $process] 2]
+        if {$given < [dict get $found settle]} {
+            error [format "stair_settle: %s runs take a staircase settle of %.2f ns, %s needs %.2f ns" \
+                    $process [expr {$given * 1e9}] [dict get $found corner] [expr {[dict get $found settle] * 1e9}]]
+        }
+    }
+}
+
 # The staircase settle that tcl/circuit.tcl gives each process, and its margin over the
 # longest measured there
 proc stair_settle::margin_line {longest} {
     set parts {}
     dict for {process found} $longest {
         set given [lindex [circuit::settles_of $process] 2]
-        set margin [expr {($given - [dict get $found settle]) * 1e9}]
-        lappend parts [format "%.2f ns for %s (%.2f ns %s)" [expr {$given * 1e9}] $process \
-                [expr {abs($margin)}] [expr {$margin < 0 ? "short" : "over"}]]
+        lappend parts [format "%.2f ns for %s (%.2f ns over)" [expr {$given * 1e9}] $process \
+                [expr {($given - [dict get $found settle]) * 1e9}]]
     }
     return "tcl/circuit.tcl gives circuit::stair_settle [Listing $parts]."
 }
@@ -149,6 +159,7 @@ proc stair_settle::document {folder run} {
                 [expr {[dict get $found settle] * 1e9}] [expr {[dict get $found error] / 1e6}]]
     }
     set longest [by_process $settles]
+    check $longest
     set unmeasured [lindex [circuit::settles_of {}] 2]
 
     set out "# Settling of the nine-code steps

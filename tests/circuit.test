@@ -66,7 +66,7 @@ proc settles {process} {
 
 test settle-1.1 {ss runs take the longer settles} -body {
     settles ss
-} -result {32.50 25.00 16.00}
+} -result {32.50 25.00 19.50}
 
 test settle-1.2 {tt and ff runs take the shorter settles} -body {
     list [settles tt] [settles ff]
@@ -74,7 +74,7 @@ test settle-1.2 {tt and ff runs take the shorter settles} -body {
 
 test settle-1.3 {a run with no process given takes the longer settles} -body {
     settles ""
-} -result {32.50 25.00 16.00}
+} -result {32.50 25.00 19.50}
 
 test settle-1.4 {every settle is shorter for tt than for ss, start, full step and stair in turn} -body {
     lmap short [settles tt] long [settles ss] {expr {$short < $long}}
@@ -82,7 +82,7 @@ test settle-1.4 {every settle is shorter for tt than for ss, start, full step an
 
 test settle-1.5 {a process measured at no corner takes the longest settles} -body {
     list [settles sf] [settles mc]
-} -result {{32.50 25.00 16.00} {32.50 25.00 16.00}}
+} -result {{32.50 25.00 19.50} {32.50 25.00 19.50}}
 
 # Settles of PROCESS from a table of its own
 proc settles_from {table process} {

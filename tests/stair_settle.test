@@ -106,6 +106,14 @@ test process_line-1.1 {the line names the corners behind each figure} -body {
     stair_settle::process_line [stair_settle::by_process {tt 4.5e-9 ss_cold 9.25e-9 ss_hot 9.0e-9 ff_cold 3.5e-9 ff_hot 4.5e-9}]
 } -result {The longest settle by process is 4.50 ns for tt (measured at tt), 9.25 ns for ss (measured at ss_cold and ss_hot, longest at ss_cold), and 4.50 ns for ff (measured at ff_cold and ff_hot, longest at ff_hot).}
 
+test check-1.1 {settles within those of tcl/circuit.tcl pass} -body {
+    stair_settle::check [stair_settle::by_process {tt 4.5e-9 ss_cold 9.25e-9 ff_hot 4.5e-9}]
+} -result {}
+
+test check-1.2 {a settle longer than its process is given fails} -body {
+    stair_settle::check [stair_settle::by_process {tt 4.5e-9 ff_cold 7.0e-9 ff_hot 4.5e-9}]
+} -returnCodes error -result {stair_settle: ff runs take a staircase settle of 6.50 ns, ff_cold needs 7.00 ns}
+
 test document-1.1 {a run folder without a corner fails} -body {
     stair_settle::document [file join $root tests cases missing] test
 } -returnCodes error -match glob -result {*tt has no nine_codes.dat or command.log*}
@@ -136,14 +144,10 @@ test kept-1.2 {a doubled staircase without the first run's log fails} -setup {
     removeDirectory lone
 } -returnCodes error -match glob -result {*ss_hot has no nine_codes.dat or command.log*}
 
-test margin-1.2 {a settle longer than its process is given reads short} -body {
-    stair_settle::margin_line [stair_settle::by_process {tt 4.5e-9 ss_cold 17.5e-9 ss_hot 14.75e-9}]
-} -result "tcl/circuit.tcl gives circuit::stair_settle 6.50 ns for tt (2.00 ns over) and 16.00 ns for ss (1.50 ns short)."
-
 test margin-1.1 {each process's staircase settle with its margin over the longest, ss and tt in either order} -body {
     list [stair_settle::margin_line [stair_settle::by_process {tt 4.5e-9 ss_cold 9.5e-9 ss_hot 9.0e-9}]] \
             [stair_settle::margin_line [stair_settle::by_process {ss_hot 9.5e-9 ss_cold 9.0e-9 tt 4.5e-9}]]
-} -result [list "tcl/circuit.tcl gives circuit::stair_settle 6.50 ns for tt (2.00 ns over) and 16.00 ns for ss (6.50 ns over)." \
-        "tcl/circuit.tcl gives circuit::stair_settle 16.00 ns for ss (6.50 ns over) and 6.50 ns for tt (2.00 ns over)."]
+} -result [list "tcl/circuit.tcl gives circuit::stair_settle 6.50 ns for tt (2.00 ns over) and 19.50 ns for ss (10.00 ns over)." \
+        "tcl/circuit.tcl gives circuit::stair_settle 19.50 ns for ss (10.00 ns over) and 6.50 ns for tt (2.00 ns over)."]
 
 cleanupTests

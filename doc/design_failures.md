@@ -384,14 +384,27 @@ where the servo's crossover falls to 60 to 80 MHz, and the trim bench's ss runs 
 rerun with doubled settles. The settle study (bench/time_step.toml settle, starts and steps held
 45 ns) read 30.5 ns from the start and 23 ns after a full-scale step at ss_cold, against 17.75
 and 14.25 ns before, so the ss settles are 32.5 and 25 ns. The tt and ff starts read 7.25 and
-6.25 ns, so they are 9.25 and 8.25 ns. The ss staircase settle of 16 ns is estimated from the full
-step's time constant of about 5 ns until the CI staircases measure it (doc/stair_settle.md).
+6.25 ns, so they are 9.25 and 8.25 ns. The ss staircase settle was first estimated at 16 ns from the full
+step's time constant of about 5 ns.
 These figures are from the circuit with IBIAS at 1:11. On the final circuit (the 32-unit
 replica) the same study read 22.5 and 19.25 ns at ss_hot, 6.75 and 6 ns at tt and at most 6.25
 and 6 ns at ff, all inside the settles above. Its ss_cold run used static 50, which the final
 static current pushes well past f_H, and counted too few edges, so ss_cold was not measured again
 on the final circuit; its loop time constant there is 5.74 ns against 5.68 ns before.
 doc/time_step.md, whose time-step sections come from the schematic ring, was not regenerated.
+
+**The ss staircase settle was short.** In the clean-clone CI run of 37f2830 the ss_cold
+nine-code staircase read 4.1503 and 4.1491 GHz in its two windows at code 14, 1.16 MHz apart,
+so both ss staircases ran again with every settle doubled, which took CI to 64.5 minutes. The
+doubled runs settle in 17.5 ns (ss_cold) and 14.75 ns (ss_hot), because the 16 ns estimate took
+the full step's time constant for a small step's and the servo at ss_cold is slower (5.74 ns).
+The ss staircase settle is now 19.5 ns, 2 ns over the longest measured, like the others.
+
+**The sweep's last code-0 step reads low at ss.** In the same run the final code-0 step of the
+triangle lies 6.81 MHz (ss_cold) and 4.40 MHz (ss_hot) under the f_H that the sweep's own trim
+confirmed, against the plan's 3 MHz, while tt and ff stay within 0.25 MHz. The sweep rows are
+met. The cause has not been analysed yet; the sweep's windows start 10 ns after each code
+change, which is under two of the servo's time constants at ss, and is the first suspect.
 
 **Resistor bodies sit on floating nodes.** Magic puts the bodies of the two rhigh resistors on
 nodes of their own, which signoff ties off with 1e15 ohm, so about 1.5 fF (1.2 fF of it to VSS)
