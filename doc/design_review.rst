@@ -331,5 +331,5 @@ belong to the drawn ring and R26 to the array's next drawing step, and neither i
      - The datasheet and README kept the figures of the schematic ring after the ring was
        drawn and widened.
      - documents
-     - Both regenerated from the clean-clone CI run of 37f2830, which they name.
+     - Both regenerated from the clean-clone CI run of 31dec5a, which they name.
      - doc/datasheet.md and the README's Results.

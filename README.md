@@ -31,21 +31,22 @@ the trim routine picks its codes on it.
 
 ## Results
 
-Figures from the clean-clone `bash .ci/run` of commit 37f2830 (its `make test` and all three
+Figures from the clean-clone `bash .ci/run` of commit 31dec5a (its `make test` and all three
 `signoff run`s), with an empty HOME. In every bench the ring is simulated from the project's
 own extraction of its layout and the dynamic DAC's unit array from signoff's extraction
 (capacitance only), and the static DAC, the reference mirror and the test mux are schematics
 with estimated wire loads. Limits are the specification's. doc/datasheet.md gives every row
 with its least, tt and greatest value, generated from the same run, as are
 doc/stair_settle.md, doc/sweep_tt.png and the two plots of the datasheet. The commit after it
-changes documents, their generators with their tests, and signoff/pending alone.
+changes documents and signoff/pending alone.
 
 All three configurations ended in SIGNOFF PASS: every row of signoff/odisweep.toml at every
 corner and its three planted faults, DRC, LVS, extraction and ring_reach (on the ring's own
 extraction) in signoff/ring_dco.toml, and DRC, LVS, extraction, array_dnl and the layout fault
-of signoff/dynamic_dac_array.toml. CI took 64.5 minutes, over the plan's 60 (CPU time below).
+of signoff/dynamic_dac_array.toml. CI took 73.5 minutes, over the plan's 60 (CPU time below).
 signoff/pending holds the drawn static DAC, reference mirror and test mux, whose
-configurations do not exist yet, and two budgets of the plan that this run missed.
+configurations do not exist yet, two budgets of the plan that this run missed, the ring's
+n-well capacitance on TOP and the code ranges under mismatch, which nothing measures yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -55,7 +56,7 @@ configurations do not exist yet, and two budgets of the plan that this run misse
 | INL, 20 mismatch samples at tt | at most 0.5 LSB | 0.087 worst | | met |
 | DNL, 20 mismatch samples at tt | at most 0.5 LSB (0.25 stretch) | 0.089 worst | | met |
 | linearity, nine codes | at most 15 MHz | 1.72 | 6.06 (ss_hot) | met at every corner |
-| test mode, nine codes, TEST_EN raised while the ring runs | at most 2% | 0.269 | 1.119 (ss_hot) | met at every corner |
+| test mode, nine codes, TEST_EN raised while the ring runs | at most 2% | 0.269 | 1.100 (ss_hot) | met at every corner |
 | model agreement, nine codes | at most 15 MHz | 2.89 | 3.94 (ss_hot) | met at every corner |
 | sweep f_top | at most 4.275 GHz | 4.2588 | 4.2598 (ff_hot) | met at every corner |
 | sweep f_bottom | at least 3.70 GHz | 3.7559 | 3.7528 (ss_hot) | met at every corner |
@@ -90,17 +91,17 @@ within 0.25 MHz of that confirmed f_H at tt and ff, but 6.81 MHz (ss_cold) and 4
 model's codes, which are these at every corner in this run.
 
 The test pin in the running circuit carries the in-circuit current within 0.269% at tt and
-1.119% at worst (ss_hot), against 0.229% and 1.004% for the DC deck beside it. With VDD
+1.100% at worst (ss_hot), against 0.229% and 0.981% for the DC deck beside it. With VDD
 ramped from 0 V in 10 ns and the reference, the test-pin source and the static and trim bits
 rising with it, the sweep's start-up is 15.5 ns (ff_hot) to 33.1 ns (ss_cold), and the reset
 is released at 62.5 ns, 20 ns after the slowest corner has settled. The sweep's power is
 2.341 mW at tt on the transistors, and 2.499 mW with the OpenROAD flow's 0.158 mW estimate for
 the DDS added (an estimate, not the power row), which is over 2.4 mW.
 
-The real-number model answered the nine codes at tt in 0.074 s of wall time, against 1206 s
-for the nine-code staircase's ngspice run in the same CI run (model_speed_ratio 16,207 at tt,
-up to 40,757 at ff_hot; at ss, where the staircase ran twice, 57,592 and 63,515). Both are
-wall times on a loaded machine.
+The real-number model answered the nine codes at tt in 0.130 s of wall time, against 1463 s
+for the nine-code staircase's ngspice run in the same CI run (model_speed_ratio 11,224 at tt,
+41,880 to 46,124 at ss_cold and ff, and 78,716 at ss_hot, where the staircase ran twice). Both
+are wall times on a loaded machine.
 
 The OpenROAD flow bench of the same run places and routes 182 standard cells (2,700 um2 of
 cells) and estimates 0.158 mW for the DDS at the typical Liberty corner and 40 MHz with the
@@ -144,11 +145,11 @@ make test
 model's trim with one or two whole-circuit runs and runs the whole circuit at the confirmed
 trim through one M = 8192 triangle, then prints the step frequencies, the slopes, the power
 and the start-up. In CI, where it shared the cores with every other bench, the sweep bench
-took 26 to 30 minutes a corner (table under CPU time).
+took 31 to 35 minutes a corner (table under CPU time).
 
 `make test` is what CI runs: the unit tests, then the three sign-off configurations with their
-planted faults. It took 64.5 minutes and 326 CPU-minutes in CI on 8 cores (table under CPU
-time), and on 2 cores it would take about 165 minutes.
+planted faults. It took 73.5 minutes and 345 CPU-minutes in CI on 8 cores (table under CPU
+time), and on 2 cores it would take about 173 minutes.
 
 Both first run `make packages`, which installs the Debian packages of the tests and benches
 (tcl, tcllib, make, time, patch and gnuplot-nox) when any is missing, and does nothing when
@@ -225,9 +226,8 @@ schematic ring that step read within 2 MHz of a run at a quarter of it (doc/time
 the study has not been repeated on the drawn ring. A counted step waits a settle and then
 counts two 3.8 ns windows of OUT back to back, and it fails when the two differ by more than
 1 MHz. The settles are 2 ns over the longest measured at the corners of the run's process
-(doc/time_step.md, doc/stair_settle.md), but for the ss staircase settle of 16 ns, which is
-1.5 ns short of the 17.5 ns that the CI run measured at ss_cold. A process measured at none
-of them takes the longest of each. A run whose windows disagree is run once more with every settle doubled
+(doc/time_step.md, doc/stair_settle.md), and a process measured at none of them takes the
+longest of each. A run whose windows disagree is run once more with every settle doubled
 before the bench fails. Currents that the DNL compares come from DC sweeps, and the dnl
 bench's V_TOP from a ring run at a 10 ps step, because only frequencies need the converged
 step.
@@ -254,31 +254,33 @@ Liberty corners, and times the routed block at each corner alone with a 5% derat
 ## CPU time
 
 Every ngspice run uses one thread. The figures are from the clean-clone `bash .ci/run` of
-commit 37f2830 on this machine's 8 cores, where signoff starts every run of the models
+commit 31dec5a on this machine's 8 cores, where signoff starts every run of the models
 configuration at once, the array and ring configurations run beside it, and the faults follow.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| whole CI (`make test` under /usr/bin/time) | 64.5 min (3872 s) | 326 CPU-minutes (19,444 s user, 120 s system) |
-| signoff run of signoff/odisweep.toml, spec check | 57.3 min | |
-| its fault check, three faults | 6.4 min | |
-| signoff run of signoff/dynamic_dac_array.toml, spec check (beside the main run) | 6.3 min | |
+| whole CI (`make test` under /usr/bin/time) | 73.5 min (4413 s) | 345 CPU-minutes (20,601 s user, 126 s system) |
+| signoff run of signoff/odisweep.toml, spec check | 66.7 min | |
+| its fault check, three faults | 6.0 min | |
+| signoff run of signoff/dynamic_dac_array.toml, spec check (beside the main run) | 6.9 min | |
 | signoff run of signoff/ring_dco.toml, spec check (beside the main run) | 1.2 min | |
-| sweep bench, each corner, its confirming run included | 26 to 30 min | |
-| its confirming run, each corner | 4.2 to 7.6 min | |
-| nine-code bench at tt and ff (niced) | 27.6 to 28.8 min | |
-| nine-code bench at ss (niced), its staircase run twice | 57.3 min | |
-| trim bench, each corner | 7.4 to 10.6 min | |
-| dnl bench, all 20 samples at tt (niced) | about 17.6 min | |
-| static bias bench, each corner | 5.1 to 5.9 min | |
-| logic and flow benches (niced) | 15.6 and 16.2 min | |
+| sweep bench, each corner, its confirming run included | 31 to 35 min | |
+| its confirming run, each corner | 5.3 to 9.3 min | |
+| nine-code bench at tt and ff (niced) | 32.8 to 33.9 min | |
+| nine-code bench at ss_cold (niced) | 39.4 min | |
+| nine-code bench at ss_hot (niced), its staircase run twice | 66.7 min | |
+| trim bench, each corner | 8.2 to 12.6 min | |
+| dnl bench, all 20 samples at tt (niced) | about 20.6 min | |
+| static bias bench, each corner | 4.9 to 6.1 min | |
+| logic and flow benches (niced) | about 18.4 min each | |
 
 The wall times of the benches are from their run folders' file times, and the confirming
-run's from the sweep bench's own trim_wall_s, with every run sharing the cores. The ss
-nine-code staircases ran again with every settle doubled (doc/stair_settle.md), and that
-second staircase, about 26 minutes, is what puts CI past the plan's 60 minutes. CI is bound by
-its total CPU time and needs 8 cores: on 2 cores this run's 326 CPU-minutes would take about
-165 minutes, past the 120 minutes that CI is given.
+run's from the sweep bench's own trim_wall_s, with every run sharing the cores. The ss_hot
+nine-code staircase ran again with every settle doubled, because the test pin's current at
+code 56 had not settled within its 4.25 ns test-step settle, and that second staircase, about
+27 minutes, is what puts CI past the plan's 60 minutes. CI is bound by its total CPU time and
+needs 8 cores: on 2 cores this run's 345 CPU-minutes would take about 173 minutes, past the
+120 minutes that CI is given.
 
 ## Notes for users
 

@@ -395,13 +395,19 @@ doc/time_step.md, whose time-step sections come from the schematic ring, was not
 
 **The ss staircase settle was short.** In the clean-clone CI run of 37f2830 the ss_cold
 nine-code staircase read 4.1503 and 4.1491 GHz in its two windows at code 14, 1.16 MHz apart,
-so both ss staircases ran again with every settle doubled, which took CI to 64.5 minutes. The
-doubled runs settle in 17.5 ns (ss_cold) and 14.75 ns (ss_hot), because the 16 ns estimate took
-the full step's time constant for a small step's and the servo at ss_cold is slower (5.74 ns).
-The ss staircase settle is now 19.5 ns, 2 ns over the longest measured, like the others.
+and ran again with every settle doubled. Its doubled run settled in 17.5 ns, because the 16 ns
+estimate took the full step's time constant for a small step's and the servo at ss_cold is
+slower (5.74 ns). The ss staircase settle is now 19.5 ns, 2 ns over the longest measured, like
+the others, and in the CI run of 31dec5a the ss_cold staircase settled in 17 ns on its first run.
 
-**The sweep's last code-0 step reads low at ss.** In the same run the final code-0 step of the
-triangle lies 6.81 MHz (ss_cold) and 4.40 MHz (ss_hot) under the f_H that the sweep's own trim
+**The test-step settle is short at ss_hot.** In both runs the ss_hot staircase ran again with
+doubled settles, because the test pin's current had not settled within the 4.25 ns test-step
+settle (code 49 in the run of 37f2830, code 56 in that of 31dec5a). That second staircase took
+CI to 64.5 and 73.5 minutes. The test-step settle has not been measured at ss yet; it is the
+next fix.
+
+**The sweep's last code-0 step reads low at ss.** In the CI runs of 37f2830 and 31dec5a the
+final code-0 step of the triangle lies 6.81 MHz (ss_cold) and 4.40 MHz (ss_hot) under the f_H that the sweep's own trim
 confirmed, against the plan's 3 MHz, while tt and ff stay within 0.25 MHz. The sweep rows are
 met. The cause has not been analysed yet; the sweep's windows start 10 ns after each code
 change, which is under two of the servo's time constants at ss, and is the first suspect.
